@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (docs/plots/*.png) from the records of a sign-off run.
+"""Draws the datasheet's plots (doc/plots/*.png) from the records of a sign-off run.
 
-    python3 docs/plots/make_plots.py [RUN_DIR]     (default build/signoff/okera/spec)
+    python3 doc/plots/make_plots.py [RUN_DIR]     (default build/signoff/okera/spec)
 
 It reads RUN_DIR/conv/tt/conv_wave.txt and RUN_DIR/settle/tt/settle_wave.txt (the conv and
 settle benches at tt, schematic level) and writes residue.png and settle.png. The PNGs in this

@@ -85,6 +85,6 @@ make test     # the measurement code's tests, then `signoff run` on each configu
 ```
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints
-signoff/pending. The datasheet is docs/datasheet.md; the review table docs/review.md; each
-design failure met, with its cause and fix, docs/failures.md. The schematics were first laid
+signoff/pending. The datasheet is doc/datasheet.md; the review table doc/review.md; each
+design failure met, with its cause and fix, doc/failures.md. The schematics were first laid
 out by a throwaway script and are edited as schematics since; they are the sources.

@@ -35,7 +35,7 @@ dashed lines are the ±Vref/4 thresholds. Between phases Y is held near zero by 
 *Settling of P1, P2 and P3 from the real gap state, each phase held 5 µs for its final value
 (settle bench at tt, schematic). The dashed line is 0.25 LSB, the dotted one 400 ns.*
 
-Both plots are drawn by docs/plots/make_plots.py from the records of the run above.
+Both plots are drawn by doc/plots/make_plots.py from the records of the run above.
 
 ## Results
 
