@@ -212,3 +212,143 @@ proc okera::record_codes {table {prefix ""} {vth 0.9} {delay 300e-9}} {
     if {[llength $words] == 0} { error "record_codes: no word in the record" }
     return $words
 }
+
+# ---------------------------------------------------------------- decisions and residues
+# A strobe table, written by a converter deck (one row a strobe, in time order): ts (strobe
+# rise), yd (differential Y just before it), half (vdda/2), and the highest level that each
+# StrongARM node of comparators hi and lo reached in its evaluation window (hi_p hi_n lo_p lo_n).
+proc okera::strobe_table {path} {
+    set t [read_table $path]
+    foreach c {ts yd half hi_p hi_n lo_p lo_n} { column $t $c }
+    set ts [column $t ts]
+    foreach a [lrange $ts 0 end-1] b [lrange $ts 1 end] {
+        if {$b <= $a} { error "strobe_table: $path is not in time order ($a, $b)" }
+    }
+    return $t
+}
+
+# Comparator evaluations where neither StrongARM node crossed vdda/2 in the window.
+proc okera::unresolved {strobes} {
+    set n 0
+    foreach h [column $strobes half] hp [column $strobes hi_p] hn [column $strobes hi_n] \
+            lp [column $strobes lo_p] ln [column $strobes lo_n] {
+        if {$hp < $h && $hn < $h} { incr n }
+        if {$lp < $h && $ln < $h} { incr n }
+    }
+    return $n
+}
+
+# The decision of every strobe, as {cycle y d}: words of NPER strobes, the last a sign
+# decision. Cycles 1 .. NPER-1 take the registered d from the reference enables (brp, brc, brn
+# in the record) 600 ns after the strobe rises, the sign takes comparator hi's held output
+# 470 ns after it (just before the falling edge that registers it). Each sign strobe must be
+# followed by a rising code_valid within 400-600 ns, and no other strobe may be.
+proc okera::strobe_decisions {strobes record {nper 10} {vth 0.9}} {
+    set time [column $record time]
+    foreach n {brp brc brn cmp_hi cvalid} { set col($n) [column $record $n] }
+    set valids [crossings $time $col(cvalid) $vth rise]
+    set ts [column $strobes ts]
+    if {[llength $ts] == 0 || [llength $ts] % $nper != 0} {
+        error "strobe_decisions: [llength $ts] strobes are no whole number of $nper-strobe words"
+    }
+    set out {}
+    set i 0
+    foreach t $ts y [column $strobes yd] {
+        set cycle [expr {$i % $nper + 1}]
+        incr i
+        set sign 0
+        foreach tv $valids { if {$tv > $t + 400e-9 && $tv < $t + 600e-9} { set sign 1 } }
+        if {$sign != ($cycle == $nper)} {
+            error "strobe_decisions: the strobe at $t is cycle $cycle of its word, but code_valid [expr {$sign ? {follows} : {does not follow}}] it"
+        }
+        if {$cycle == $nper} {
+            set d [expr {[value_at $time $col(cmp_hi) [expr {$t + 470e-9}]] > $vth ? 1 : -1}]
+        } else {
+            set on {}
+            foreach {name dv} {brp 1 brc 0 brn -1} {
+                if {[value_at $time $col($name) [expr {$t + 600e-9}]] > $vth} { lappend on $dv }
+            }
+            if {[llength $on] != 1} { error "strobe_decisions: [llength $on] reference switches on after the strobe at $t" }
+            set d [lindex $on 0]
+        }
+        lappend out [list $cycle $y $d]
+    }
+    return $out
+}
+
+# Registered decisions that disagree with Y by more than MARGIN at the strobe: comparator hi
+# against +vref/4 and lo against -vref/4 in cycles 1 .. NPER-1, the sign against 0.
+proc okera::wrong_decisions {decisions vref margin {nper 10}} {
+    set th [expr {$vref / 4.0}]
+    set wrong 0
+    foreach dec $decisions {
+        lassign $dec cycle y d
+        if {$cycle == $nper} {
+            if {($y > $margin && $d != 1) || ($y < -$margin && $d != -1)} { incr wrong }
+            continue
+        }
+        set hi [expr {$d == 1}]
+        set lo [expr {$d >= 0}]
+        set bad 0
+        if {($y - $th > $margin && !$hi) || ($y - $th < -$margin && $hi)} { set bad 1 }
+        if {($y + $th > $margin && !$lo) || ($y + $th < -$margin && $lo)} { set bad 1 }
+        incr wrong $bad
+    }
+    return $wrong
+}
+
+# Residue transfer of each cycle: {y d e} with e = y(k+1) - (2 y(k) - d(k) vref), for k = 1 ..
+# NPER-1 of every word.
+proc okera::cycle_errors {decisions vref {nper 10}} {
+    set out {}
+    set prev {}
+    foreach dec $decisions {
+        lassign $dec cycle y d
+        if {$prev ne "" && $cycle == [lindex $prev 0] + 1} {
+            lassign $prev - y0 d0
+            lappend out [list $y0 $d0 [expr {$y - (2.0 * $y0 - $d0 * $vref)}]]
+        }
+        set prev [expr {$cycle < $nper ? $dec : ""}]
+    }
+    if {[llength $out] == 0} { error "cycle_errors: no cycle followed by another" }
+    return $out
+}
+
+# Least-squares fit of the cycle errors, e = c0 + c1 y + c2 d: returns {c0 c1 c2}.
+proc okera::fit_cycle_errors {errors} {
+    set n [llength $errors]
+    if {$n < 3} { error "fit_cycle_errors: $n points for three coefficients" }
+    for {set i 0} {$i < 3} {incr i} {
+        set b($i) 0.0
+        for {set j 0} {$j < 3} {incr j} { set a($i,$j) 0.0 }
+    }
+    foreach p $errors {
+        lassign $p y d e
+        set x [list 1.0 $y $d]
+        for {set i 0} {$i < 3} {incr i} {
+            set b($i) [expr {$b($i) + [lindex $x $i] * $e}]
+            for {set j 0} {$j < 3} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + [lindex $x $i] * [lindex $x $j]}]
+            }
+        }
+    }
+    # Gauss-Jordan with partial pivoting on the 3 x 3 normal equations
+    set scale 0.0
+    for {set i 0} {$i < 3} {incr i} { set scale [expr {max($scale, abs($a($i,$i)))}] }
+    for {set c 0} {$c < 3} {incr c} {
+        set p $c
+        for {set r [expr {$c + 1}]} {$r < 3} {incr r} { if {abs($a($r,$c)) > abs($a($p,$c))} { set p $r } }
+        if {abs($a($p,$c)) <= 1e-12 * $scale} { error "fit_cycle_errors: the points do not fix three coefficients" }
+        if {$p != $c} {
+            for {set j 0} {$j < 3} {incr j} { set tmp $a($c,$j); set a($c,$j) $a($p,$j); set a($p,$j) $tmp }
+            set tmp $b($c); set b($c) $b($p); set b($p) $tmp
+        }
+        for {set r 0} {$r < 3} {incr r} {
+            if {$r == $c} continue
+            set f [expr {$a($r,$c) / $a($c,$c)}]
+            for {set j 0} {$j < 3} {incr j} { set a($r,$j) [expr {$a($r,$j) - $f * $a($c,$j)}] }
+            set b($r) [expr {$b($r) - $f * $b($c)}]
+        }
+    }
+    return [list [expr {$b(0) / $a(0,0)}] [expr {$b(1) / $a(1,1)}] [expr {$b(2) / $a(2,2)}]]
+}

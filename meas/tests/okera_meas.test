@@ -202,4 +202,103 @@ test words-4 {a record without a code bit fails} -body {
     okera::record_codes [dict remove [word_record {{0 5}}] c7]
 } -returnCodes error -match glob -result {*no column 'c7'*}
 
+# --- strobes, decisions and residue transfer
+proc strobe_text {rows} {
+    set out "k ts yd half hi_p hi_n lo_p lo_n\n"
+    set k 0
+    foreach r $rows { append out "[incr k] $r\n" }
+    return $out
+}
+test strobe-1 {an evaluation is unresolved when neither node reaches vdda/2, per comparator} -body {
+    set s [okera::strobe_table [tmpfile s1.txt [strobe_text {
+        {1e-6 0.1 0.9 1.8 0.2 0.1 1.7}
+        {2e-6 0.1 0.9 0.5 0.4 1.8 0.0}
+        {3e-6 0.1 0.9 0.3 0.89 0.2 0.3}
+        {4e-6 0.1 0.85 0.0 0.86 0.9 0.0}
+    }]]]
+    okera::unresolved $s
+} -result 3
+test strobe-2 {strobes out of time order fail} -body {
+    okera::strobe_table [tmpfile s2.txt [strobe_text {{2e-6 0 0.9 1.8 0 0 1.8} {1e-6 0 0.9 1.8 0 0 1.8}}]]
+} -returnCodes error -match glob -result {*not in time order*}
+test strobe-3 {a table without a node column fails} -body {
+    okera::strobe_table [tmpfile s3.txt "k ts yd half hi_p hi_n lo_p\n1 1e-6 0 0.9 1.8 0 0\n2 2e-6 0 0.9 1.8 0 0\n"]
+} -returnCodes error -match glob -result {*no column 'lo_n'*}
+
+# A record of two words of three strobes each (two decisions and a sign), 20 ns steps:
+# strobe k at 1 + 3k us, its reference enable on from 0.5 to 1.0 us after it, code_valid
+# rising 0.5 us after each sign strobe, cmp_hi as given per strobe.
+proc dec_record {refs his} {
+    set strobes {}
+    foreach k {0 1 2 3 4 5} { lappend strobes [expr {(1 + 3 * $k) * 1e-6}] }
+    set t [dict create]
+    for {set i 0} {$i <= 1000} {incr i} {
+        set tt [expr {$i * 20e-9}]
+        dict lappend t time $tt
+        set on {brp 0.0 brc 0.0 brn 0.0}
+        set hi 0.0; set valid 0.0
+        foreach ts $strobes ref $refs h $his k {0 1 2 3 4 5} {
+            if {$tt >= $ts && $tt < $ts + 2e-6} { set hi [expr {$h ? 1.8 : 0.0}] }
+            if {$tt >= $ts + 0.5e-6 && $tt < $ts + 1.0e-6} {
+                if {$k % 3 == 2} { set valid 1.8 } else { dict set on $ref 1.8 }
+            }
+        }
+        dict for {n v} $on { dict lappend t $n $v }
+        dict lappend t cmp_hi $hi
+        dict lappend t cvalid $valid
+    }
+    return [list $strobes $t]
+}
+proc strobes_of {times ys} {
+    set rows {}
+    foreach t $times y $ys { lappend rows "$t $y 0.9 1.8 0 1.8 0" }
+    return [okera::strobe_table [tmpfile sd[incr ::sdn].txt [strobe_text $rows]]]
+}
+set sdn 0
+test dec-1 {registered d from the reference enables, the sign from comparator hi} -body {
+    lassign [dec_record {brp brn x brc brp x} {1 0 1 0 1 0}] times rec
+    okera::strobe_decisions [strobes_of $times {0.3 -0.2 0.01 0.0 0.2 -0.1}] $rec 3
+} -result {{1 0.3 1} {2 -0.2 -1} {3 0.01 1} {1 0.0 0} {2 0.2 1} {3 -0.1 -1}}
+test dec-2 {a sign strobe in the wrong place fails} -body {
+    lassign [dec_record {brp brn x brc brp x} {1 0 1 0 1 0}] times rec
+    okera::strobe_decisions [strobes_of $times {0 0 0 0 0 0}] $rec 2
+} -returnCodes error -match glob -result {*cycle 2 of its word, but code_valid does not follow*}
+test dec-2b {strobes that make no whole word fail} -body {
+    lassign [dec_record {brp brn x brc brp x} {1 0 1 0 1 0}] times rec
+    okera::strobe_decisions [strobes_of [lrange $times 0 4] {0 0 0 0 0}] $rec 3
+} -returnCodes error -match glob -result {*no whole number*}
+test dec-3 {two reference switches on at once fail} -body {
+    lassign [dec_record {brp brn x brc brp x} {1 0 1 0 1 0}] times rec
+    dict set rec brc [dict get $rec brp]
+    okera::strobe_decisions [strobes_of $times {0 0 0 0 0 0}] $rec 3
+} -returnCodes error -match glob -result {*2 reference switches*}
+test wrong-1 {a decision against Y beyond the margin is wrong, inside it is not} -body {
+    okera::wrong_decisions {
+        {1 0.20 1} {2 0.20 0} {3 0.05 -1}
+        {1 0.14 0} {2 -0.20 0} {3 -0.05 -1}
+        {1 -0.10 -1} {2 0.0 0} {3 0.01 -1}
+    } 0.5 0.02 3
+} -result 4
+test wrong-2 {the sign is judged against zero, not the thresholds} -body {
+    list [okera::wrong_decisions {{1 0 0} {2 0 0} {3 0.1 1}} 0.5 0.02 3] \
+         [okera::wrong_decisions {{1 0 0} {2 0 0} {3 0.1 -1}} 0.5 0.02 3]
+} -result {0 1}
+test cycle-1 {residue errors of each cycle within a word, none across words} -body {
+    set e [okera::cycle_errors {{1 0.3 1} {2 0.1012 0} {3 0.2 1} {1 -0.4 -1} {2 -0.2996 1} {3 0 -1}} 0.5 3]
+    lmap p $e { lassign $p y d err; list $y $d [format %.4f $err] }
+} -result {{0.3 1 0.0012} {0.1012 0 -0.0024} {-0.4 -1 0.0004} {-0.2996 1 1.0992}}
+test cycle-2 {a word of sign strobes alone gives no error to take} -body {
+    okera::cycle_errors {{1 0.1 1}} 0.5 1
+} -returnCodes error -match glob -result {*no cycle*}
+test fit-1 {the fit recovers offset, gain and reference terms, and their signs} -body {
+    set pts {}
+    foreach y {-0.3 -0.1 0.05 0.2 0.4} {
+        foreach d {-1 0 1} { lappend pts [list $y $d [expr {0.0002 + 0.001 * $y - 0.0012 * $d}]] }
+    }
+    lmap c [okera::fit_cycle_errors $pts] { format %.6f $c }
+} -result {0.000200 0.001000 -0.001200}
+test fit-2 {one decision value alone cannot fix the reference term} -body {
+    okera::fit_cycle_errors {{0.1 1 0} {0.2 1 0} {0.3 1 0}}
+} -returnCodes error -match glob -result {*do not fix*}
+
 cleanupTests
