@@ -258,17 +258,19 @@ module okera_seq (
   assign cmp_clk  = cmp_r & cmp_f;
 
   // ---------------------------------------------------------------- gap short yy
-  // In the first half of every conversion clock (n = 2..29, R to F) the loop is open and X
+  // In the first half of every conversion clock (n = 2..30, R to F) the loop is open and X
   // floats; the switches that opened at R leave a few mV on X, which the open-loop OTA would
   // integrate into a volt on Y within the half clock, pushing Y and the floating plates towards
   // the rails. yy shorts Yp to Yn there. Its closing is delayed in transistors (mkdly) until the
   // comparators have decided on Y; it opens at F, where the phase's switches close. Every plate
-  // on Y during a gap has its partner floating, so the short moves no stored charge.
+  // on Y during a gap has its partner floating, so the short moves no stored charge. Clock 30,
+  // after the sign strobe, is the exception: C3 stays between Y and vcm there, and IDLE empties
+  // it at F_30 anyway.
   //   yy = p ^ q: p toggles at R when entering such a clock, q copies p at F: high from R to F.
   reg yy_p, yy_q;
   always @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) yy_p <= 1'b0;
-    else if (busy_nx && n_nx >= 5'd2 && n_nx <= 5'd29) yy_p <= ~yy_p;
+    else if (busy_nx && n_nx >= 5'd2 && n_nx <= 5'd30) yy_p <= ~yy_p;
   always @(negedge clk or negedge rst_i_n)
     if (!rst_i_n) yy_q <= 1'b0;
     else          yy_q <= yy_p;

@@ -5,8 +5,8 @@
 * window needs only tau < 90 ns into about 1.3 pF, and a larger switch would couple the idle
 * channel onto b through its off capacitance (crosstalk budget 0.1 LSB).
 .subckt mux2 in0p in0n in1p in1n en0 en1 outp outn vdda vss
-x0p in0p outp en0 vdda vss tgate m=2
-x0n in0n outn en0 vdda vss tgate m=2
-x1p in1p outp en1 vdda vss tgate m=2
-x1n in1n outn en1 vdda vss tgate m=2
+x0p in0p outp en0 vdda vss tgate n=2
+x0n in0n outn en0 vdda vss tgate n=2
+x1p in1p outp en1 vdda vss tgate n=2
+x1n in1n outn en1 vdda vss tgate n=2
 .ends mux2

@@ -109,10 +109,18 @@ rcmpclk q_cmpclk sw_cmpclk 500
 xdby  sw_by  e_by  vdda vss brkdly
 xddc  sw_dc  e_dc  vdda vss brkdly
 xdax  sw_ax  e_ax  vdda vss brkdly
-xdbrp sw_brp e_brp vdda vss brkdly
-xdbrc sw_brc e_brc vdda vss brkdly
-xdbrn sw_brn e_brn vdda vss brkdly
 xdfx  sw_fx  e_fx  vdda vss brkdly
+* ref(d) breaks two delays after cx, one after ax: opening together with ax, its channel
+* charge reached X through C1 and added about -d*3.7 mV to the next residue
+xdbrp1 sw_brp  e1_brp vdda vss brkdly
+xdbrp2 e1_brp  e_brp  vdda vss brkdly
+xdbrn1 sw_brn  e1_brn vdda vss brkdly
+xdbrn2 e1_brn  e_brn  vdda vss brkdly
+* brc also makes late (19-26 ns), so that a reset, which closes it at once, never joins vcm to
+* a reference through a brp or brn still breaking
+xmbrc  sw_brc  m_brc  vdda vss mkdly
+xdbrc1 m_brc   e1_brc vdda vss brkdly
+xdbrc2 e1_brc  e_brc  vdda vss brkdly
 * ---- make delay on the gap short: it closes 19-26 ns after R, once the comparators hold ----
 xdyy  sw_yy  e_yy  vdda vss mkdly
 
@@ -120,38 +128,38 @@ xdyy  sw_yy  e_yy  vdda vss mkdly
 xcore xp xn yp yn ap an bp bn cp cn dp dn ep en fp fn sw_cm1 sw_cm2 vbn vbnc vbp vbpc vcm vdda vss core
 
 * ---- plate switches, p side (n side mirrors it with the references crossed) ----
-xsxyp xp yp sw_xy vdda vss tgate m=2
-xsaxp ap xp e_ax vdda vss tgate m=6
-xsacp ap vcm sw_ac vdda vss tgate m=2
-xsbyp bp yp e_by vdda vss tgate m=6
-xsbrpp bp vrefp e_brp vdda vss tgate m=4
-xsbrcp bp vcm e_brc vdda vss tgate m=4
-xsbrnp bp vrefn e_brn vdda vss tgate m=4
-xscxp cp xp sw_cx vdda vss tgate m=6
-xsdyp dp yp sw_dy vdda vss tgate m=6
-xsdcp dp vcm e_dc vdda vss tgate m=2
-xseyp ep yp sw_ey vdda vss tgate m=6
-xsfxp fp xp e_fx vdda vss tgate m=6
-xsfcp fp vcm sw_fc vdda vss tgate m=2
+xsxyp xp yp sw_xy vdda vss tgate n=2
+xsaxp ap xp e_ax vdda vss tgate n=6
+xsacp ap vcm sw_ac vdda vss tgate n=2
+xsbyp bp yp e_by vdda vss tgate n=6
+xsbrpp bp vrefp e_brp vdda vss tgate n=4
+xsbrcp bp vcm e_brc vdda vss tgate n=4
+xsbrnp bp vrefn e_brn vdda vss tgate n=4
+xscxp cp xp sw_cx vdda vss tgate n=6
+xsdyp dp yp sw_dy vdda vss tgate n=6
+xsdcp dp vcm e_dc vdda vss tgate n=2
+xseyp ep yp sw_ey vdda vss tgate n=6
+xsfxp fp xp e_fx vdda vss tgate n=6
+xsfcp fp vcm sw_fc vdda vss tgate n=2
 * n side
-xsxyn xn yn sw_xy vdda vss tgate m=2
-xsaxn an xn e_ax vdda vss tgate m=6
-xsacn an vcm sw_ac vdda vss tgate m=2
-xsbyn bn yn e_by vdda vss tgate m=6
-xsbrpn bn vrefn e_brp vdda vss tgate m=4
-xsbrcn bn vcm e_brc vdda vss tgate m=4
-xsbrnn bn vrefp e_brn vdda vss tgate m=4
-xscxn cn xn sw_cx vdda vss tgate m=6
-xsdyn dn yn sw_dy vdda vss tgate m=6
-xsdcn dn vcm e_dc vdda vss tgate m=2
-xseyn en yn sw_ey vdda vss tgate m=6
-xsfxn fn xn e_fx vdda vss tgate m=6
-xsfcn fn vcm sw_fc vdda vss tgate m=2
+xsxyn xn yn sw_xy vdda vss tgate n=2
+xsaxn an xn e_ax vdda vss tgate n=6
+xsacn an vcm sw_ac vdda vss tgate n=2
+xsbyn bn yn e_by vdda vss tgate n=6
+xsbrpn bn vrefn e_brp vdda vss tgate n=4
+xsbrcn bn vcm e_brc vdda vss tgate n=4
+xsbrnn bn vrefp e_brn vdda vss tgate n=4
+xscxn cn xn sw_cx vdda vss tgate n=6
+xsdyn dn yn sw_dy vdda vss tgate n=6
+xsdcn dn vcm e_dc vdda vss tgate n=2
+xseyn en yn sw_ey vdda vss tgate n=6
+xsfxn fn xn e_fx vdda vss tgate n=6
+xsfcn fn vcm sw_fc vdda vss tgate n=2
 
 * ---- gap short: Yp to Yn in the open-loop gap of every conversion clock (from R + 20 ns
 * to F); every plate on Y then has its partner floating, so no stored charge moves. m=2:
 * a few kOhm against the OTA's MOhm output holds Y's difference near zero. ----
-xsyy yp yn e_yy vdda vss tgate m=2
+xsyy yp yn e_yy vdda vss tgate n=2
 
 * ---- input mux: its outputs are the b plates ----
 xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
@@ -159,10 +167,10 @@ xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
 * ---- comparators and their references ----
 xref vrefp vrefn th_hi th_mid th_lo vss cmpref
 * comparator hi: +Vref/4 in cycles 1-9, the mid tap on both inputs for cycle 10's sign
-xshhp rhp th_hi  sw_hithh vdda vss tgate m=1
-xshhn rhn th_lo  sw_hithh vdda vss tgate m=1
-xsh0p rhp th_mid sw_hith0 vdda vss tgate m=1
-xsh0n rhn th_mid sw_hith0 vdda vss tgate m=1
+xshhp rhp th_hi  sw_hithh vdda vss tgate n=1
+xshhn rhn th_lo  sw_hithh vdda vss tgate n=1
+xsh0p rhp th_mid sw_hith0 vdda vss tgate n=1
+xsh0n rhn th_mid sw_hith0 vdda vss tgate n=1
 xcmphi yp yn rhp rhn sw_cmpclk cmp_hi cmp_hib vbc1 vdda vss comparator
 xcmplo yp yn th_lo th_hi sw_cmpclk cmp_lo cmp_lob vbc2 vdda vss comparator
 
@@ -178,6 +186,10 @@ cwby e_by vss 15f
 cwbrp e_brp vss 15f
 cwbrc e_brc vss 15f
 cwbrn e_brn vss 15f
+cwb1p e1_brp vss 3f
+cwb1c e1_brc vss 3f
+cwb1n e1_brn vss 3f
+cwmbc m_brc vss 3f
 cwcx sw_cx vss 15f
 cwdy sw_dy vss 15f
 cwdc e_dc vss 15f

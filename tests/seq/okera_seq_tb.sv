@@ -13,7 +13,7 @@
 //   edges     every output changes only at its own edge: enables make at F and break at R
 //             (ey, dy and ac may break at F; cm1 and cm2 break at F too; the gap short yy
 //             makes at R, its closing delayed in transistors, and breaks at F, on from R to
-//             F of every conversion clock n = 2..29 and never with xy), cmp_clk rises at R
+//             F of every conversion clock n = 2..30 and never with xy), cmp_clk rises at R
 //             and falls at F, busy at R, code, code_ch and code_valid at F; rst_n's
 //             assertion is the one exception
 //   conflicts no pair of the conflict list is ever on together, and a switch makes at least
@@ -336,8 +336,8 @@ module okera_seq_tb;
     if (cmp_clk !== exp_cmp)      fail($sformatf("cmp_clk is %b, expected %b (%s)", cmp_clk, exp_cmp, at));
     if (code_valid !== exp_valid) fail($sformatf("code_valid is %b, expected %b (%s)", code_valid, exp_valid, at));
     if (busy !== exp_busy)        fail($sformatf("busy is %b, expected %b (%s)", busy, exp_busy, at));
-    // gap short: on from R to F of every conversion clock (n = 2..29), never with xy
-    if (sw[19] !== ((where == "after R") && g_busy && g_n >= 2 && g_n <= 29))
+    // gap short: on from R to F of every conversion clock (n = 2..30), never with xy
+    if (sw[19] !== ((where == "after R") && g_busy && g_n >= 2 && g_n <= 30))
       fail($sformatf("yy is %b (%s)", sw[19], at));
     if (sw[19] === 1'b1 && sw[0] !== 1'b0)
       fail($sformatf("yy on with xy (%s)", at));
