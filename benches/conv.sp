@@ -17,7 +17,6 @@
 * point); vcm and the references through 20 and 10 Ohm (an on-chip buffer's output); inputs
 * through 1 kOhm; clock and control through 100 Ohm with 1 ns edges. rst_n rises at 40.2 us,
 * and the first start comes 1.1 us later, off the clock edges, as in the meter.
-.param vdd=1.8 vddd=1.8
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 
@@ -66,7 +65,8 @@ save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy clk vdda i(vdda)
 + xdut.xana.yp xdut.xana.yn xdut.cmp_hi xdut.cmp_lo xdut.sw_cmpclk xdut.sw_brp xdut.sw_brc xdut.sw_brn
 + xdut.xana.xsfcp.enbuf xdut.xana.xseyp.enbuf xdut.xana.xsbyp.enbuf xdut.xana.xsdcp.enbuf
 + xdut.xana.xscxp.enbuf xdut.xana.xsdyp.enbuf xdut.xana.xsaxp.enbuf xdut.xana.xsacp.enbuf
-+ xdut.xana.xsfxp.enbuf xdut.xana.xmux.x0p.enbuf
++ xdut.xana.xsfxp.enbuf xdut.xana.xmux.x0p.enbuf xdut.xana.xsbrcp.enbuf vddd
++ xdut.xana.xcmphi.lp xdut.xana.xcmphi.ln xdut.xana.xcmplo.lp xdut.xana.xcmplo.ln
 run
 
 * power: mean analog supply current over 32 us (one whole word) inside the second frame
@@ -78,7 +78,8 @@ meas tran pavg avg p_vdda from=$&t1 to=$&t2
 let power_mw = pavg*1000
 print power_mw
 
-* bottom-plate order in the first word (R4): partner opening minus constant-potential opening
+* bottom-plate order in the first word: partner opening minus constant-potential opening; the
+* word is mid-scale, so cycle 1 takes d = 0 and brc breaks at the end of its P2
 meas tran tb1 when v(busy)=0.9 rise=1
 meas tran t_ac1 when v(xdut.xana.xsacp.enbuf)=0.9 fall=1 td=$&tb1
 meas tran t_bm1 when v(xdut.xana.xmux.x0p.enbuf)=0.9 fall=1 td=$&tb1
@@ -91,6 +92,7 @@ meas tran t_dy1 when v(xdut.xana.xsdyp.enbuf)=0.9 fall=1 td=$&tb1
 meas tran t_ax1 when v(xdut.xana.xsaxp.enbuf)=0.9 fall=1 td=$&tb1
 meas tran t_ac2 when v(xdut.xana.xsacp.enbuf)=0.9 fall=2 td=$&tb1
 meas tran t_fx1 when v(xdut.xana.xsfxp.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_brc2 when v(xdut.xana.xsbrcp.enbuf)=0.9 fall=2 td=$&tb1
 let bp_ac_bm_ns = (t_bm1 - t_ac1)*1e9
 let bp_fc_ey_ns = (t_ey1 - t_fc1)*1e9
 let bp_fc_by_ns = (t_by1 - t_fc1)*1e9
@@ -98,7 +100,28 @@ let bp_fc_dc_ns = (t_dc1 - t_fc1)*1e9
 let bp_cx_dy_ns = (t_dy1 - t_cx1)*1e9
 let bp_cx_ax_ns = (t_ax1 - t_cx1)*1e9
 let bp_ac_fx_ns = (t_fx1 - t_ac2)*1e9
-print bp_ac_bm_ns bp_fc_ey_ns bp_fc_by_ns bp_fc_dc_ns bp_cx_dy_ns bp_cx_ax_ns bp_ac_fx_ns
+let bp_ax_ref_ns = (t_brc2 - t_ax1)*1e9
+print bp_ac_bm_ns bp_fc_ey_ns bp_fc_by_ns bp_fc_dc_ns bp_cx_dy_ns bp_cx_ax_ns bp_ac_fx_ns bp_ax_ref_ns
+
+* one row a strobe for meas/strobe_post.tcl: Y just before the strobe and the peak of each
+* StrongARM node in its evaluation window; ten words of ten strobes
+let yd = v(xdut.xana.yp) - v(xdut.xana.yn)
+let half = v(vdda)[length(v(vdda)) - 1] / 2
+let vth = v(vddd)[length(v(vddd)) - 1] / 2
+echo "k ts yd half hi_p hi_n lo_p lo_n" > strobes.txt
+let k = 1
+while k <= 100
+  meas tran ts when v(xdut.sw_cmpclk)=$&vth rise=$&k
+  let tb = ts - 5n
+  let te = ts + 40n
+  meas tran yk find yd at=$&tb
+  meas tran hp max v(xdut.xana.xcmphi.lp) from=$&ts to=$&te
+  meas tran hn max v(xdut.xana.xcmphi.ln) from=$&ts to=$&te
+  meas tran lp max v(xdut.xana.xcmplo.lp) from=$&ts to=$&te
+  meas tran ln max v(xdut.xana.xcmplo.ln) from=$&ts to=$&te
+  echo "$&k $&ts $&yk $&half $&hp $&hn $&lp $&ln" >> strobes.txt
+  let k = k + 1
+end
 
 * the record for the decision and gap checks, every 20 ns
 linearize cvalid cch c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 clk busy xdut.xana.yp xdut.xana.yn xdut.cmp_hi xdut.cmp_lo xdut.sw_cmpclk xdut.sw_brp xdut.sw_brc xdut.sw_brn

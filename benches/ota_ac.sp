@@ -4,7 +4,6 @@ OKERA ota_ac: open-loop differential DC gain of the OTA over the residue swing
 * pm_ol_deg (open loop, 0 V, 1.5 pF per side).
 * Cells (ota, bias) and models come from the sign-off tool; {vdd} is set per corner.
 
-.param vdd=1.8
 
 * supplies and the 0.9 V common-mode reference
 Vdd vdda 0 {vdd}

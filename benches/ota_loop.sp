@@ -48,7 +48,6 @@ OKERA ota_loop: closed-loop phase margin of the OTA in IDLE, S, P1, P2, P3 and o
 * fc_CFG_mhz (each configuration's lowest margin and that loop's crossover), pm_cmfb_deg,
 * fc_cmfb_mhz and cx_peak_db; it fails on any missing record or a loop that never reaches 0 dB.
 * Cells and models come from the sign-off tool; {vdd} is set per corner.
-.param vdd=1.8
 .include ../spice/mux2.spice
 
 * ---- bench supplies and references (through the source impedances of the converter benches)
@@ -137,45 +136,45 @@ cwyp yp vss 15f
 cwyn yn vss 15f
 
 * plate switches, p side; the X-side ones on xsp
-xsxyp xsp yp sw_xy vdda vss tgate m=2
-xsaxp ap xsp e_ax vdda vss tgate m=6
-xsacp ap vcm sw_ac vdda vss tgate m=2
-xsbyp bp yp e_by vdda vss tgate m=6
-xsbrpp bp vrefp e_brp vdda vss tgate m=4
-xsbrcp bp vcm e_brc vdda vss tgate m=4
-xsbrnp bp vrefn e_brn vdda vss tgate m=4
-xscxp cp xsp sw_cx vdda vss tgate m=6
-xsdyp dp yp sw_dy vdda vss tgate m=6
-xsdcp dp vcm e_dc vdda vss tgate m=2
-xseyp ep yp sw_ey vdda vss tgate m=6
-xsfxp fp xsp e_fx vdda vss tgate m=6
-xsfcp fp vcm sw_fc vdda vss tgate m=2
+xsxyp xsp yp sw_xy vdda vss tgate n=2
+xsaxp ap xsp e_ax vdda vss tgate n=6
+xsacp ap vcm sw_ac vdda vss tgate n=2
+xsbyp bp yp e_by vdda vss tgate n=6
+xsbrpp bp vrefp e_brp vdda vss tgate n=4
+xsbrcp bp vcm e_brc vdda vss tgate n=4
+xsbrnp bp vrefn e_brn vdda vss tgate n=4
+xscxp cp xsp sw_cx vdda vss tgate n=6
+xsdyp dp yp sw_dy vdda vss tgate n=6
+xsdcp dp vcm e_dc vdda vss tgate n=2
+xseyp ep yp sw_ey vdda vss tgate n=6
+xsfxp fp xsp e_fx vdda vss tgate n=6
+xsfcp fp vcm sw_fc vdda vss tgate n=2
 * n side, references crossed
-xsxyn xsn yn sw_xy vdda vss tgate m=2
-xsaxn an xsn e_ax vdda vss tgate m=6
-xsacn an vcm sw_ac vdda vss tgate m=2
-xsbyn bn yn e_by vdda vss tgate m=6
-xsbrpn bn vrefn e_brp vdda vss tgate m=4
-xsbrcn bn vcm e_brc vdda vss tgate m=4
-xsbrnn bn vrefp e_brn vdda vss tgate m=4
-xscxn cn xsn sw_cx vdda vss tgate m=6
-xsdyn dn yn sw_dy vdda vss tgate m=6
-xsdcn dn vcm e_dc vdda vss tgate m=2
-xseyn en yn sw_ey vdda vss tgate m=6
-xsfxn fn xsn e_fx vdda vss tgate m=6
-xsfcn fn vcm sw_fc vdda vss tgate m=2
+xsxyn xsn yn sw_xy vdda vss tgate n=2
+xsaxn an xsn e_ax vdda vss tgate n=6
+xsacn an vcm sw_ac vdda vss tgate n=2
+xsbyn bn yn e_by vdda vss tgate n=6
+xsbrpn bn vrefn e_brp vdda vss tgate n=4
+xsbrcn bn vcm e_brc vdda vss tgate n=4
+xsbrnn bn vrefp e_brn vdda vss tgate n=4
+xscxn cn xsn sw_cx vdda vss tgate n=6
+xsdyn dn yn sw_dy vdda vss tgate n=6
+xsdcn dn vcm e_dc vdda vss tgate n=2
+xseyn en yn sw_ey vdda vss tgate n=6
+xsfxn fn xsn e_fx vdda vss tgate n=6
+xsfcn fn vcm sw_fc vdda vss tgate n=2
 * gap short Yp-Yn (open here: it closes only in the gaps between phases)
-xsyy yp yn e_yy vdda vss tgate m=2
+xsyy yp yn e_yy vdda vss tgate n=2
 
 * input mux: its outputs are the b plates
 xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
 
 * comparators on Y and their references
 xref vrefp vrefn th_hi th_mid th_lo vss cmpref
-xshhp rhp th_hi  sw_hithh vdda vss tgate m=1
-xshhn rhn th_lo  sw_hithh vdda vss tgate m=1
-xsh0p rhp th_mid sw_hith0 vdda vss tgate m=1
-xsh0n rhn th_mid sw_hith0 vdda vss tgate m=1
+xshhp rhp th_hi  sw_hithh vdda vss tgate n=1
+xshhn rhn th_lo  sw_hithh vdda vss tgate n=1
+xsh0p rhp th_mid sw_hith0 vdda vss tgate n=1
+xsh0n rhn th_mid sw_hith0 vdda vss tgate n=1
 xcmphi yp yn rhp rhn sw_cmpclk cmp_hi cmp_hib vbc1 vdda vss comparator
 xcmplo yp yn th_lo th_hi sw_cmpclk cmp_lo cmp_lob vbc2 vdda vss comparator
 

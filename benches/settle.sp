@@ -1,21 +1,23 @@
-* settle: settling of the residue in P1, P2 and P3 from the real gap state before each
+* settle: settling of the residue in P1, P2 and P3, each from its largest step
 *
-* The whole converter runs its real phase sequence on a near full-scale input (+0.49 V on ch0).
-* The clock is held low for 5 us in cycle 1's P1, P2 and P3 in turn, so each phase's active
-* window (its falling edge to the next rising edge) lasts 5 us, and the value at its end is the
-* final value. Each phase starts from the gap state that the real sequence leaves:
-*   P1: Y steps from the reset state to Vin (+0.49 V), the largest step of the word;
-*   P2: Y steps from V to (C1/C2)(V - Vref);  P3: Y steps back to V.
-* The supplies ramp from 0 in 10 us with rst_n low and the clock running, so that the switched-
-* capacitor CMFB starts as on the chip; rst_n rises at 38.2 us and start at 39.7 us, so R_0 is
-* the rising edge at 42.5 us (the third after start) and cycle 1's windows open at F_2 = 45.0 us,
-* F_3 = 50.5 us and F_4 = 56.0 us.
-* meas/settle_post.tcl prints t_settle_ns, the worst time to stay within 0.25 LSB (0.244 mV)
-* of the window's final value, and each phase's (t_settle_ns_1..3 = P1, P2, P3).
-.param vdd=1.8 vddd=1.8
+* The converter runs its real phase sequence; the clock is held low for 5 us in three chosen
+* phases, so that each active window (falling edge to the next rising edge) lasts 5 us and the
+* value at its end is the final value. Each phase starts from the gap state that the real
+* sequence leaves before it (Y near zero after the gap short):
+*   P1  ch0 at +0.49 V, cycle 1: Y steps from reset to +0.49 V         window 45.0 - 50.0 us
+*   P3  ch0 at +0.49 V, cycle 1: Y steps back to V = +0.49 V           window 51.5 - 56.5 us
+*   P2  ch1 at +0.14 V, cycle 1: d = +1, Y steps to V - Vref = -0.36 V window 87.0 - 92.0 us
+* P2's largest step is near V = Vref/4 with d = +1; 0.14 V keeps 15 mV from the threshold.
+* meas/settle_post.tcl prints t_settle_ns, the worst time to stay within 0.25 LSB (0.244 mV) of
+* the final value, and each phase's (t_settle_ns_1..3 = P1, P3, P2); the deck prints the step
+* of each. reltol 1e-4 resolves the 0.244 mV band on nodes near 1 V (0.1 mV).
+* Supplies ramp from 0 in 10 us with rst_n low and the clock running; rst_n rises at 38.2 us and
+* start at 39.7 us, so R_0 of ch0 is 42.5 us and R_0 of ch1 is 83.5 us.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
+.option reltol=1e-4
 
+* ---------------------------------------------------------------- supplies and references
 vdda vdda_s 0 pwl(0 0 10u {vdd})
 rdda vdda_s vdda 1
 vddd vddd_s 0 pwl(0 0 10u {vddd})
@@ -27,16 +29,18 @@ rrp vrefp_s vrefp 10
 vrn vrefn_s 0 0.65
 rrn vrefn_s vrefn 10
 iref vdda iref 10u
+
+* ---------------------------------------------------------------- inputs
 vi0p i0p 0 1.145
 vi0n i0n 0 0.655
 ri0p i0p in0p 1k
 ri0n i0n in0n 1k
-vi1 i1 0 0.9
-ri1p i1 in1p 1k
-ri1n i1 in1n 1k
+vi1p i1p 0 0.97
+vi1n i1n 0 0.83
+ri1p i1p in1p 1k
+ri1n i1n in1n 1k
 
-* clock: rising edges at 0.5 + k us up to R_2 = 44.5 us; then the low halves of clocks 2, 3 and 4
-* last 5 us each (R_3 = 50.0, R_4 = 55.5, R_5 = 61.0 us)
+* ---------------------------------------------------------------- clock and control
 vclk clk_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 1.5u 0 1.501u {vddd} 2u {vddd} 
 + 2.001u 0 2.5u 0 2.501u {vddd} 3u {vddd} 3.001u 0 3.5u 0 3.501u {vddd} 4u {vddd} 4.001u 0 
 + 4.5u 0 4.501u {vddd} 5u {vddd} 5.001u 0 5.5u 0 5.501u {vddd} 6u {vddd} 6.001u 0 6.5u 0 
@@ -59,8 +63,23 @@ vclk clk_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 1.5u 0 1.501u {vddd
 + 39u {vddd} 39.001u 0 39.5u 0 39.501u {vddd} 40u {vddd} 40.001u 0 40.5u 0 40.501u {vddd} 
 + 41u {vddd} 41.001u 0 41.5u 0 41.501u {vddd} 42u {vddd} 42.001u 0 42.5u 0 42.501u {vddd} 
 + 43u {vddd} 43.001u 0 43.5u 0 43.501u {vddd} 44u {vddd} 44.001u 0 44.5u 0 44.501u {vddd} 
-+ 45u {vddd} 45.001u 0 50u 0 50.001u {vddd} 50.5u {vddd} 50.501u 0 55.5u 0 55.501u {vddd} 
-+ 56u {vddd} 56.001u 0 61u 0 61.001u {vddd} 61.5u {vddd} 61.501u 0)
++ 45u {vddd} 45.001u 0 50u 0 50.001u {vddd} 50.5u {vddd} 50.501u 0 51u 0 51.001u {vddd} 
++ 51.5u {vddd} 51.501u 0 56.5u 0 56.501u {vddd} 57u {vddd} 57.001u 0 57.5u 0 57.501u {vddd} 
++ 58u {vddd} 58.001u 0 58.5u 0 58.501u {vddd} 59u {vddd} 59.001u 0 59.5u 0 59.501u {vddd} 
++ 60u {vddd} 60.001u 0 60.5u 0 60.501u {vddd} 61u {vddd} 61.001u 0 61.5u 0 61.501u {vddd} 
++ 62u {vddd} 62.001u 0 62.5u 0 62.501u {vddd} 63u {vddd} 63.001u 0 63.5u 0 63.501u {vddd} 
++ 64u {vddd} 64.001u 0 64.5u 0 64.501u {vddd} 65u {vddd} 65.001u 0 65.5u 0 65.501u {vddd} 
++ 66u {vddd} 66.001u 0 66.5u 0 66.501u {vddd} 67u {vddd} 67.001u 0 67.5u 0 67.501u {vddd} 
++ 68u {vddd} 68.001u 0 68.5u 0 68.501u {vddd} 69u {vddd} 69.001u 0 69.5u 0 69.501u {vddd} 
++ 70u {vddd} 70.001u 0 70.5u 0 70.501u {vddd} 71u {vddd} 71.001u 0 71.5u 0 71.501u {vddd} 
++ 72u {vddd} 72.001u 0 72.5u 0 72.501u {vddd} 73u {vddd} 73.001u 0 73.5u 0 73.501u {vddd} 
++ 74u {vddd} 74.001u 0 74.5u 0 74.501u {vddd} 75u {vddd} 75.001u 0 75.5u 0 75.501u {vddd} 
++ 76u {vddd} 76.001u 0 76.5u 0 76.501u {vddd} 77u {vddd} 77.001u 0 77.5u 0 77.501u {vddd} 
++ 78u {vddd} 78.001u 0 78.5u 0 78.501u {vddd} 79u {vddd} 79.001u 0 79.5u 0 79.501u {vddd} 
++ 80u {vddd} 80.001u 0 80.5u 0 80.501u {vddd} 81u {vddd} 81.001u 0 81.5u 0 81.501u {vddd} 
++ 82u {vddd} 82.001u 0 82.5u 0 82.501u {vddd} 83u {vddd} 83.001u 0 83.5u 0 83.501u {vddd} 
++ 84u {vddd} 84.001u 0 84.5u 0 84.501u {vddd} 85u {vddd} 85.001u 0 85.5u 0 85.501u {vddd} 
++ 86u {vddd} 86.001u 0 86.5u 0 86.501u {vddd} 87u {vddd} 87.001u 0 92u 0)
 rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 38.2u 0 38.201u {vddd})
 rrst rst_s rst_n 100
@@ -70,12 +89,26 @@ rstart start_s start 100
 xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vdda vddd 0 okera
 
-.tran 1n 61.5u 0 20n
+.tran 1n 92u 0 50n
 
 .control
 set num_threads=1
 save xdut.xana.yp xdut.xana.yn
 run
+let yd = v(xdut.xana.yp) - v(xdut.xana.yn)
+
+* step of each phase: the gap state just before its window against its final value
+meas tran y0_p1 find yd at=44.99u
+meas tran y1_p1 find yd at=49.99u
+meas tran y0_p3 find yd at=51.49u
+meas tran y1_p3 find yd at=56.49u
+meas tran y0_p2 find yd at=86.99u
+meas tran y1_p2 find yd at=91.99u
+let step_p1_mv = (y1_p1 - y0_p1)*1000
+let step_p3_mv = (y1_p3 - y0_p3)*1000
+let step_p2_mv = (y1_p2 - y0_p2)*1000
+print step_p1_mv step_p3_mv step_p2_mv
+
 linearize xdut.xana.yp xdut.xana.yn
 let yd = v(xdut.xana.yp) - v(xdut.xana.yn)
 set wr_singlescale

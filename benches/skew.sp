@@ -2,15 +2,15 @@
 *
 * Two copies of the converter convert the same inputs side by side: a_ as drawn, b_ with kit
 * MIMs of about 1 % of the capacitor across C1p (ap-bp), C2n (cn-dn) and C3p (ep-fp). Both
-* sequencers run in one d_cosim instance (okera_cosim2). Three frames give six words: mid-scale
-* and the four levels 12, 38, 63, 88 % (mid-scale twice):
+* sequencers run in one d_cosim instance (okera_cosim2). Five words give mid-scale and the four
+* levels 12, 38, 63, 88 %; the run stops after ch0 of the third frame:
 *   frame   1     2     3
 *   ch0    mid   38 %  88 %
-*   ch1    12 %  63 %  mid
-* meas/skew_post.tcl reads the 20 ns record and prints move_lsb, the largest change of a code.
+*   ch1    12 %  63 %
+* meas/skew_post.tcl reads the 20 ns record and prints move_lsb, the largest change of a code;
+* meas/strobe_post.tcl prints each converter's decision checks and residue errors.
 * Stimulus as in conv: supplies ramp from 0 in 10 us through 1 Ohm with rst_n low until 40.2 us,
 * references through 10 Ohm, vcm 20 Ohm, inputs 1 kOhm; starts from 41.3 us, every 68 us.
-.param vdd=1.8 vddd=1.8
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 
@@ -76,18 +76,62 @@ xsk1 b_bp b_ap sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk2 b_dn b_cn sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk3 b_ep b_fp sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 
-.tran 20n 244u 0 200n
+.tran 20n 211u 0 200n
 
 .control
 set num_threads=1
 save a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_cch a_cvalid
 + b_c0 b_c1 b_c2 b_c3 b_c4 b_c5 b_c6 b_c7 b_c8 b_c9 b_cch b_cvalid
++ a_sw_cmpclk a_sw_brp a_sw_brc a_sw_brn a_cmp_hi b_sw_cmpclk b_sw_brp b_sw_brc b_sw_brn b_cmp_hi
++ xa_ana.yp xa_ana.yn xb_ana.yp xb_ana.yn vdda vddd
++ xa_ana.xcmphi.lp xa_ana.xcmphi.ln xa_ana.xcmplo.lp xa_ana.xcmplo.ln
++ xb_ana.xcmphi.lp xb_ana.xcmphi.ln xb_ana.xcmplo.lp xb_ana.xcmplo.ln
 run
+
+* ---------------------------------------------------------------- strobes, five words each
+let half = v(vdda)[length(v(vdda)) - 1] / 2
+let vth = v(vddd)[length(v(vddd)) - 1] / 2
+let yd_a = v(xa_ana.yp) - v(xa_ana.yn)
+let yd_b = v(xb_ana.yp) - v(xb_ana.yn)
+echo "k ts yd half hi_p hi_n lo_p lo_n" > strobes_a.txt
+echo "k ts yd half hi_p hi_n lo_p lo_n" > strobes_b.txt
+let k = 1
+while k <= 50
+  meas tran ts when v(a_sw_cmpclk)=$&vth rise=$&k
+  let tb = ts - 5n
+  let te = ts + 40n
+  meas tran yk find yd_a at=$&tb
+  meas tran hp max v(xa_ana.xcmphi.lp) from=$&ts to=$&te
+  meas tran hn max v(xa_ana.xcmphi.ln) from=$&ts to=$&te
+  meas tran lp max v(xa_ana.xcmplo.lp) from=$&ts to=$&te
+  meas tran ln max v(xa_ana.xcmplo.ln) from=$&ts to=$&te
+  echo "$&k $&ts $&yk $&half $&hp $&hn $&lp $&ln" >> strobes_a.txt
+  meas tran ts when v(b_sw_cmpclk)=$&vth rise=$&k
+  let tb = ts - 5n
+  let te = ts + 40n
+  meas tran yk find yd_b at=$&tb
+  meas tran hp max v(xb_ana.xcmphi.lp) from=$&ts to=$&te
+  meas tran hn max v(xb_ana.xcmphi.ln) from=$&ts to=$&te
+  meas tran lp max v(xb_ana.xcmplo.lp) from=$&ts to=$&te
+  meas tran ln max v(xb_ana.xcmplo.ln) from=$&ts to=$&te
+  echo "$&k $&ts $&yk $&half $&hp $&hn $&lp $&ln" >> strobes_b.txt
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- record, every 20 ns
 linearize a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_cch a_cvalid
 + b_c0 b_c1 b_c2 b_c3 b_c4 b_c5 b_c6 b_c7 b_c8 b_c9 b_cch b_cvalid
++ a_sw_brp a_sw_brc a_sw_brn a_cmp_hi b_sw_brp b_sw_brc b_sw_brn b_cmp_hi
+let a_brp = v(a_sw_brp)
+let a_brc = v(a_sw_brc)
+let a_brn = v(a_sw_brn)
+let b_brp = v(b_sw_brp)
+let b_brc = v(b_sw_brc)
+let b_brn = v(b_sw_brn)
 set wr_singlescale
 set wr_vecnames
 wrdata skew_wave.txt a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_cch a_cvalid
 + b_c0 b_c1 b_c2 b_c3 b_c4 b_c5 b_c6 b_c7 b_c8 b_c9 b_cch b_cvalid
++ a_brp a_brc a_brn a_cmp_hi b_brp b_brc b_brn b_cmp_hi
 .endc
 .end

@@ -1,0 +1,110 @@
+* xfer: residue transfer of the loop, Y(k+1) against 2 Y(k) - d(k) Vref, one frame
+*
+* The converter runs one frame (ch0 at +0.37 V, ch1 at -0.21 V) with its decisions set by the
+* bench instead of its comparators, so that V and d are chosen apart: several cycles take a d
+* that the comparators would not (d = +1 at V = 0.12, d = 0 at V = -0.21 and -0.18), while
+* every residue stays within +-0.45 V. The comparators still run, loaded as in the converter.
+*   ch0  d = +1 +1  0  0  0 -1 +1  0 -1, then the sign
+*   ch1  d =  0 -1 -1  0 -1 -1  0 +1 -1, then the sign
+* Each decision is applied 1 us before its strobe and registered at the falling edge after it.
+* meas/strobe_post.tcl fits the 18 cycle errors to e = c0 + c1 Y + c2 d and prints ref_err_mv
+* (c2), gain_err_pct (c1), offset_err_mv (c0) and cycle_err_mv (the largest |e|). The strobe
+* table also holds Y at the end of P2 and of P3 (y_p2, y_p3) of each cycle.
+* Stimulus as in conv: supplies ramp from 0 in 10 us with rst_n low, references through 10 Ohm,
+* vcm through 20 Ohm, inputs through 1 kOhm; rst_n rises at 40.2 us, start at 41.3 us, so R_0
+* of ch0 is 43.5 us and its strobes fall at 43.5 + 3k us.
+.include ../spice/mux2.spice
+.include ../spice/okera.spice
+
+* ---------------------------------------------------------------- supplies and references
+vdda vdda_s 0 pwl(0 0 10u {vdd})
+rdda vdda_s vdda 1
+vddd vddd_s 0 pwl(0 0 10u {vddd})
+rddd vddd_s vddd 1
+vcms vcm_s 0 0.9
+rcm vcm_s vcm 20
+vrp vrefp_s 0 1.15
+rrp vrefp_s vrefp 10
+vrn vrefn_s 0 0.65
+rrn vrefn_s vrefn 10
+iref vdda iref 10u
+
+* ---------------------------------------------------------------- inputs
+vi0p i0p 0 1.085
+vi0n i0n 0 0.715
+vi1p i1p 0 0.795
+vi1n i1n 0 1.005
+ri0p i0p in0p 1k
+ri0n i0n in0n 1k
+ri1p i1p in1p 1k
+ri1n i1n in1n 1k
+
+* ---------------------------------------------------------------- clock, control, decisions
+vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
+rclk clk_s clk 100
+vrst rst_s 0 pwl(0 0 40.2u 0 40.201u {vddd})
+rrst rst_s rst_n 100
+vstart start_s 0 pwl(0 0 41.3u 0 41.301u {vddd} 43.3u {vddd} 43.301u 0)
+rstart start_s start 100
+vhi hi_s 0 pwl(0 0 45.500u 0 45.501u {vddd} 51.500u {vddd} 51.501u 0 63.500u 0 63.501u {vddd}
++ 66.500u {vddd} 66.501u 0 72.500u 0 72.501u {vddd} 77.500u {vddd} 77.501u 0 98.500u 0
++ 98.501u {vddd} 101.500u {vddd} 101.501u 0)
+rhi hi_s set_hi 100
+vlo lo_s 0 pwl(0 0 45.500u 0 45.501u {vddd} 60.500u {vddd} 60.501u 0 63.500u 0 63.501u {vddd}
++ 69.500u {vddd} 69.501u 0 72.500u 0 72.501u {vddd} 80.500u {vddd} 80.501u 0 86.500u 0
++ 86.501u {vddd} 89.500u {vddd} 89.501u 0 95.500u 0 95.501u {vddd} 101.500u {vddd} 101.501u 0
++ 104.500u 0 104.501u {vddd})
+rlo lo_s set_lo 100
+
+* ---------------------------------------------------------------- converter, decisions from the bench
+xseq clk rst_n start set_hi set_lo
++ sw_xy sw_ax sw_ac sw_bm0 sw_bm1 sw_by sw_brp sw_brc sw_brn sw_cx sw_dy sw_dc sw_ey sw_fx sw_fc
++ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_cmpclk
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vddd 0 okera_seqio
+xana in0p in0n in1p in1n vrefp vrefn vcm iref
++ sw_xy sw_ax sw_ac sw_bm0 sw_bm1 sw_by sw_brp sw_brc sw_brn sw_cx sw_dy sw_dc sw_ey sw_fx sw_fc
++ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_cmpclk cmp_hi cmp_lo
++ ap an bp bn cp cn dp dn ep en fp fn vdda 0 okera_ana
+
+.tran 20n 109u 0 200n
+
+.control
+set num_threads=1
+save cvalid sw_cmpclk sw_brp sw_brc sw_brn set_hi vdda vddd xana.yp xana.yn
++ xana.xcmphi.lp xana.xcmphi.ln xana.xcmplo.lp xana.xcmplo.ln
+run
+
+* ---------------------------------------------------------------- strobes
+let yd = v(xana.yp) - v(xana.yn)
+let half = v(vdda)[length(v(vdda)) - 1] / 2
+let vth = v(vddd)[length(v(vddd)) - 1] / 2
+echo "k ts yd half hi_p hi_n lo_p lo_n y_p2 y_p3" > strobes.txt
+let k = 1
+while k <= 20
+  meas tran ts when v(sw_cmpclk)=$&vth rise=$&k
+  let tb = ts - 5n
+  let te = ts + 40n
+  meas tran yk find yd at=$&tb
+  let t2 = ts + 995n
+  let t3 = ts + 1995n
+  meas tran y2k find yd at=$&t2
+  meas tran y3k find yd at=$&t3
+  meas tran hp max v(xana.xcmphi.lp) from=$&ts to=$&te
+  meas tran hn max v(xana.xcmphi.ln) from=$&ts to=$&te
+  meas tran lp max v(xana.xcmplo.lp) from=$&ts to=$&te
+  meas tran ln max v(xana.xcmplo.ln) from=$&ts to=$&te
+  echo "$&k $&ts $&yk $&half $&hp $&hn $&lp $&ln $&y2k $&y3k" >> strobes.txt
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- record
+linearize cvalid sw_brp sw_brc sw_brn set_hi
+let brp = v(sw_brp)
+let brc = v(sw_brc)
+let brn = v(sw_brn)
+let cmp_hi = v(set_hi)
+set wr_singlescale
+set wr_vecnames
+wrdata xfer_wave.txt cvalid brp brc brn cmp_hi
+.endc
+.end
