@@ -28,24 +28,12 @@ C {lab_pin.sym} 0 -270 0 1 {name=l2 lab=yp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CSp model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 1 {name=l3 lab=stp}
 C {lab_pin.sym} 300 -70 0 1 {name=l4 lab=sbp}
-C {capa.sym} 100 -300 0 0 {name=CPp1 m=1 value=2.6f}
-C {lab_pin.sym} 100 -330 0 1 {name=l25 lab=yp}
-C {lab_pin.sym} 100 -270 0 1 {name=l26 lab=vss}
-C {capa.sym} 550 -100 0 0 {name=CPp2 m=1 value=2.6f}
-C {lab_pin.sym} 550 -130 0 1 {name=l27 lab=sbp}
-C {lab_pin.sym} 550 -70 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -300 0 0 {name=CCn model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -330 0 1 {name=l29 lab=vcmfb}
 C {lab_pin.sym} 700 -270 0 1 {name=l30 lab=yn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=CSn model=cap_mim_m3_1 W=6.2 L=6.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 1 {name=l31 lab=stn}
 C {lab_pin.sym} 1000 -70 0 1 {name=l32 lab=sbn}
-C {capa.sym} 800 -300 0 0 {name=CPn1 m=1 value=2.6f}
-C {lab_pin.sym} 800 -330 0 1 {name=l53 lab=yn}
-C {lab_pin.sym} 800 -270 0 1 {name=l54 lab=vss}
-C {capa.sym} 1250 -100 0 0 {name=CPn2 m=1 value=2.6f}
-C {lab_pin.sym} 1250 -130 0 1 {name=l55 lab=sbn}
-C {lab_pin.sym} 1250 -70 0 1 {name=l56 lab=vss}
 T {CCp, CCn: sense capacitors, 80.6 fF (6.2 x 6.2 um). With the sinks'
 400 fF on vcmfb they pass about 0.3 of an output CM step to the sinks' gate
 (CM loop crossover a few MHz). Bottom plate (c1, met3) on the output,
@@ -56,9 +44,8 @@ falling edges only, a clock apart), so a stored CM error falls by
 CC/(CC + CS) = 1/2 each 4 us: 0.9 V to under 10 mV in 7 refreshes, 26 us.
 Load on Y: CC + CS + switches, about 170 fF per side while cm2 is on.
 Bottom plate on the vcm/Y side.} 1400 -320 0 0 0.2 0.2 {}
-T {CPp1, CPn1, CPp2, CPn2: estimated wire loads (plain C, not kit devices):
-bottom plate to substrate (met3 12.37 aF/um2 and 40.99 aF/um fringe:
-1.6 fF for CC and for CS) plus 1 fF of routing.} 1400 -20 0 0 0.2 0.2 {}
+T {Drawn in layout/core.tcl: plate parasitics and wire loads come from
+the extraction.} 1400 -20 0 0 0.2 0.2 {}
 T {Phase inverters: cm1b, cm2b for the PMOS halves; minimum size,
 they drive only four small gates.} -600 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -500 450 0 0 {name=MPI1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X

@@ -69,18 +69,4 @@ C {lab_pin.sym} 570 110 0 1 {name=l30 lab=dn}
 C {lab_pin.sym} 570 130 0 1 {name=l31 lab=en}
 C {lab_pin.sym} 570 150 0 1 {name=l32 lab=fn}
 C {lab_pin.sym} 490 190 0 0 {name=l33 lab=vss}
-C {capa.sym} -250 550 0 0 {name=CWXP m=1 value=10f}
-C {lab_pin.sym} -250 520 0 1 {name=l34 lab=xp}
-C {lab_pin.sym} -250 580 0 1 {name=l35 lab=vss}
-C {capa.sym} -150 550 0 0 {name=CWXN m=1 value=10f}
-C {lab_pin.sym} -150 520 0 1 {name=l36 lab=xn}
-C {lab_pin.sym} -150 580 0 1 {name=l37 lab=vss}
-C {capa.sym} -50 550 0 0 {name=CWYP m=1 value=15f}
-C {lab_pin.sym} -50 520 0 1 {name=l38 lab=yp}
-C {lab_pin.sym} -50 580 0 1 {name=l39 lab=vss}
-C {capa.sym} 50 550 0 0 {name=CWYN m=1 value=15f}
-C {lab_pin.sym} 50 520 0 1 {name=l40 lab=yn}
-C {lab_pin.sym} 50 580 0 1 {name=l41 lab=vss}
-T {CWX*, CWY*: routing estimates (plain C, not kit devices): X 10 fF
-(short runs from the a/c/f plates to the input pair), Y 15 fF (longer runs
-to b/d/e, the CMFB and the two comparators).} -300 620 0 0 0.2 0.2 {}
+T {Drawn in layout/core.tcl: wire loads come from the extraction.} -300 620 0 0 0.2 0.2 {}

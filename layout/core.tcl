@@ -68,6 +68,16 @@ proc stack {x y from to} {
     }
 }
 
+# Via1 with its wider enclosure above and below, for the close stripes of
+# a short-channel device
+proc via1v {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint via1
+    setbox [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    paint m1
+    paint m2
+}
+
 proc tag {name layer x y} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.5 0 0 0 c $layer
@@ -288,10 +298,10 @@ proc caparray {x0 y0} {
         }
         set ly [expr {$y0 + $j * $cap_pitch_y + $ch / 2.0}]
         if {$j == 0 || $j == $nrow - 1} {
-            wire m4 4.0 $vl $ly $vr $ly
+            rect m4 $vl [expr {$ly - 2.0}] $vr [expr {$ly + 2.0}]
         } else {
-            wire m4 4.0 $vl $ly [expr {$x0 + 2.0}] $ly
-            wire m4 4.0 [expr {$x0 + ($ncol - 1) * $cap_pitch_x + 2.0}] $ly $vr $ly
+            rect m4 $vl [expr {$ly - 2.0}] [expr {$x0 + 2.0}] [expr {$ly + 2.0}]
+            rect m4 [expr {$x0 + ($ncol - 1) * $cap_pitch_x + 2.0}] [expr {$ly - 2.0}] $vr [expr {$ly + 2.0}]
         }
     }
 
@@ -512,3 +522,205 @@ proc ota {xa xb} {
     }
     set D(vss,y) $yb
 }
+
+# ---------------------------------------------------------------- CMFB
+# Switched-capacitor CMFB, drawn apart so that it can be redrawn alone. Its
+# transistors and then its four MIMs stand in one row under a channel of
+# metal4 buses, one per net; every terminal rises in metal3 to its bus.
+# The buses yp, yn, vcmfb and vbn run on west to the OTA's nodes (xyp, xyn,
+# xcf, xbn); vss and vdda join the OTA's rails.
+set cmfb_bus {cm1 cm1b cm2 cm2b yp yn vcmfb vcm vbn sbp stp sbn stn}
+
+# device: {name model w l {drain source gate}}, a source of vss or vdda is the ring
+set cmfb_n {
+    {MNI1  nfet_01v8     0.5 0.15 {cm1b vss  cm1}}
+    {MNI2  nfet_01v8     0.5 0.15 {cm2b vss  cm2}}
+    {MS1Np nfet_01v8_lvt 1   0.15 {sbp  vcm   cm1}}
+    {MS2Np nfet_01v8     1   0.15 {stp  vbn   cm1}}
+    {MS3Np nfet_01v8_lvt 1   0.15 {sbp  yp    cm2}}
+    {MS4Np nfet_01v8     1   0.15 {stp  vcmfb cm2}}
+    {MS1Nn nfet_01v8_lvt 1   0.15 {sbn  vcm   cm1}}
+    {MS2Nn nfet_01v8     1   0.15 {stn  vbn   cm1}}
+    {MS3Nn nfet_01v8_lvt 1   0.15 {sbn  yn    cm2}}
+    {MS4Nn nfet_01v8     1   0.15 {stn  vcmfb cm2}}
+}
+set cmfb_p {
+    {MPI1  pfet_01v8     1   0.15 {cm1b vdda cm1}}
+    {MPI2  pfet_01v8     1   0.15 {cm2b vdda cm2}}
+    {MS1Pp pfet_01v8_lvt 2   0.35 {vcm  sbp  cm1b}}
+    {MS3Pp pfet_01v8_lvt 2   0.35 {yp   sbp  cm2b}}
+    {MS1Pn pfet_01v8_lvt 2   0.35 {vcm  sbn  cm1b}}
+    {MS3Pn pfet_01v8_lvt 2   0.35 {yn   sbn  cm2b}}
+}
+# MIM: {name top bottom}, 6.2 x 6.2 um
+set cmfb_c {
+    {CCp vcmfb yp}
+    {CSp stp   sbp}
+    {CCn vcmfb yn}
+    {CSn stn   sbn}
+}
+
+proc cmfb {x0 ybus xyp xyn xcf xbn yrail yvdda} {
+    global D out root cmfb_bus cmfb_n cmfb_p cmfb_c
+    set k 0
+    foreach n $cmfb_bus {
+        set bus($n) [expr {$ybus + 1.0 * $k}]
+        incr k
+    }
+    set yrow [expr {$ybus - 5.0}]
+
+    # a switch: drain west, source east, gate up to the buses. The PMOS follow
+    # the NMOS in the same row, so that no riser crosses another.
+    set x [expr {$x0 + 1.8}]
+    foreach dev [concat $cmfb_n $cmfb_p] {
+        lassign $dev name model w l nets
+        lassign $nets nd ns ng
+        mos $name $model $w $l 1 $x $yrow
+        set xd [sx $name 0]
+        set xs [sx $name 1]
+        via1v $xd $yrow
+        via1v $xs $yrow
+        set xo [expr {$D($name,ringl) - 0.6}]
+        wire m2 0.26 $xd $yrow $xo $yrow
+        via via2 $xo $yrow
+        wire m3 0.4 $xo $yrow $xo $bus($nd)
+        via via3 $xo $bus($nd)
+        if {$ns eq "vss" || $ns eq "vdda"} {
+            set xo $D($name,ringr)
+            wire m2 0.26 $xs $yrow $xo $yrow
+            via mcon $xo $yrow
+            via via1 $xo $yrow
+        } else {
+            set xo [expr {$D($name,ringr) + 0.6}]
+            wire m2 0.26 $xs $yrow $xo $yrow
+            via via2 $xo $yrow
+            wire m3 0.4 $xo $yrow $xo $bus($ns)
+            via via3 $xo $bus($ns)
+        }
+        set yg [gatebar $name t]
+        # the unused gate pad alone is under metal1's minimum area
+        lassign [lindex $D($name,gbot) 0] - y1 - y2
+        rect m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+        via via1 $x $yg
+        via via2 $x $yg
+        wire m3 0.4 $x $yg $x $bus($ng)
+        via via3 $x $bus($ng)
+        # ring down to its rail
+        rect m1 [expr {$x - 0.3}] $yrail [expr {$x + 0.3}] $D($name,ringb)
+        if {$name eq [lindex $cmfb_n end 0]} { set xn $x }
+        if {$name eq [lindex $cmfb_p 0 0]}   { set xp $x }
+        set xl $x
+        set x [expr {$x + 4.0}]
+    }
+
+    # rails: vss on from the OTA's, vdda under the PMOS, rising in metal3
+    # past the buses and in metal4 to the OTA's vdda rail at yvdda
+    wire m1 0.6 [expr {$x0 - 4.0}] $yrail [expr {$xn + 1.6}] $yrail
+    set xv [expr {$xl + 2.4}]
+    wire m1 0.6 [expr {$xp - 1.6}] $yrail $xv $yrail
+    stack $xv $yrail 1 3
+    set ytop [expr {$bus(stn) + 2.0}]
+    wire m3 0.4 $xv $yrail $xv $ytop
+    via via3 $xv $ytop
+    wire m4 1.0 $xv $ytop $xv $yvdda
+    set D(cmfb,xv) $xv
+    set xcap [expr {$xl + 8.0}]
+
+    # MIMs in the bottom row: bottom plate by a metal3 stub off the plate's top
+    # edge, top plate by metal4 out above the plate and a via3 1.8 um clear of capm
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6.2 l 6.2]
+    cd $out
+    writeall force $cell
+    cd $root
+    set mag $out/$cell.mag
+    set cx1 1e9; set cy2 -1e9; set cx2 -1e9
+    foreach r [magrects $mag mimcap] {
+        set cx1 [expr {min($cx1,[lindex $r 0])}]
+        set cx2 [expr {max($cx2,[lindex $r 2])}]
+        set cy2 [expr {max($cy2,[lindex $r 3])}]
+    }
+    set yc [expr {$yrail + 2.3}]
+    set x [expr {$xcap - $cx1}]
+    foreach cap $cmfb_c {
+        lassign $cap name nt nb
+        setbox $x $yc $x $yc
+        getcell $cell child 0 0
+        identify $name
+        set mid [expr {$x + ($cx1 + $cx2) / 2.0}]
+        set ytop [expr {$yc + $cy2}]
+        set xt [expr {$mid - 1.5}]
+        wire m4 0.6 $xt [expr {$ytop - 0.6}] $xt [expr {$ytop + 1.8}]
+        via via3 $xt [expr {$ytop + 1.8}]
+        wire m3 0.4 $xt [expr {$ytop + 1.8}] $xt $bus($nt)
+        via via3 $xt $bus($nt)
+        set xb [expr {$mid + 1.5}]
+        wire m3 0.5 $xb [expr {$ytop + 0.1}] $xb $bus($nb)
+        via via3 $xb $bus($nb)
+        set x [expr {$x + 10.0}]
+    }
+
+    # buses, with the OTA's nodes joined on the west
+    set xe [expr {$x - 10.0 + $cx2 + 1.0}]
+    foreach n $cmfb_bus {
+        set xw [expr {$x0 - 1.0}]
+        switch $n {
+            yp    { set xw $xyp }
+            yn    { set xw $xyn }
+            vcmfb { set xw $xcf }
+            vbn   { set xw $xbn }
+        }
+        wire m4 0.5 $xw $bus($n) $xe $bus($n)
+        set D(bus,$n) $bus($n)
+    }
+    set D(cmfb,x0) $x0
+}
+
+# ---------------------------------------------------------------- core
+ota 0 42
+cmfb 60 9.0 $D(yp,x) $D(yn,x) 0 $D(vbn,x) [expr {$D(vss,y) - 0.2}] $D(vdda,y)
+wire m4 1.0 [expr {$D(M0,ringr) - 2.0}] $D(vdda,y) [expr {$D(cmfb,xv) + 0.5}] $D(vdda,y)
+
+# OTA nodes to the CMFB's buses
+via via3 $D(yp,x) $D(bus,yp)
+via via3 $D(yn,x) $D(bus,yn)
+foreach {x y n} [list 0 $D(vcmfb,y) vcmfb $D(vbn,x) $D(vbn,y) vbn] {
+    via via2 $x $y
+    wire m3 0.4 $x $y $x $D(bus,$n)
+    via via3 $x $D(bus,$n)
+}
+
+# capacitor array above, its vss trunk down to the OTA's rail
+caparray -22.8 [expr {$D(vdda,y) + 6.0}]
+set ys [expr {$D(vss,y) - 0.2}]
+wire m4 2.0 $D(cap,vl) $ys $D(cap,vl) $D(cap,yb)
+wire m1 0.6 $D(cap,vl) $ys $D(M9,ringl) $ys
+stack $D(cap,vl) $ys 1 4
+
+# ---------------------------------------------------------------- ports
+proc pin {name layer x y} {
+    tag $name $layer $x $y
+    port make
+}
+foreach n {ap bp cp dp ep fp an bn cn dn en fn} {
+    pin $n m4 $D(trunk,$n) [expr {$D(cap,tb) + 0.5}]
+}
+pin xp   m3 $D(xp,x) $D(xp,y)
+pin xn   m3 $D(xn,x) $D(xn,y)
+pin yp   m3 $D(yp,x) $D(yp,y)
+pin yn   m3 $D(yn,x) $D(yp,y)
+pin vbp  m2 0 $D(vbp,y)
+pin vbpc m2 0 $D(vbpc,y)
+pin vbnc m2 0 $D(vbnc,y)
+pin vbn  m4 $D(vbn,x) $D(bus,vbn)
+pin cm1  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,cm1)
+pin cm2  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,cm2)
+pin vcm  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,vcm)
+pin vdda m4 20 $D(vdda,y)
+pin vss  m1 -10 $ys
+
+# ---------------------------------------------------------------- output
+cd $out
+select top cell
+writeall force
+gds write core.gds
+cd $root
