@@ -9,8 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all netlists conv test meas-test signoff clean
 # A recipe that fails leaves no target behind (xschem writes its netlist before it reports).
 .DELETE_ON_ERROR:
-# Everything that the benches read: schematic netlists and the sequencer compiled for d_cosim.
-all: netlists cosim
+# Everything that the benches read: schematic netlists, the sequencer compiled for d_cosim
+# and the core's layout.
+all: netlists cosim layout
 
 # The main job: the whole converter on transistors at typical, printing its codes.
 conv: all
@@ -44,3 +45,4 @@ clean:
 
 # The sequencer's rules (cosim, seq) live beside the RTL.
 -include rtl/rtl.mk
+-include layout/layout.mk
