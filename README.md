@@ -35,6 +35,7 @@ turn through a 2:1 mux, ch1 sampled exactly 32 µs after ch0. Full scale is 1 V 
 | loop model (the ideal seed of the behavioural model) | real-number SystemVerilog | model/okera_loop.sv |
 | benches | plain ngspice decks; the seq bench in Icarus | benches/, tests/seq/ |
 | sign-off configuration | `signoff` | signoff/okera.toml (kind models), signoff/pending |
+| `core` layout | Magic Tcl with the kit's generators (`make layout`) | layout/core.tcl, signoff/okera_core.toml (kind analog) |
 | measurement code | Tcl, tested with tcltest | meas/ |
 
 ## Results

@@ -3,8 +3,8 @@
 10-bit, two-channel, ratio-independent cyclic ADC in SKY130 for single-phase metering.
 Every figure below names the bench that made it and says where it comes from: **schematic**
 (the cells' xschem netlists with junction areas and estimated wire loads, all analog blocks as
-transistors, the sequencer in Icarus through ngspice's d_cosim), **extracted** (none yet: no
-block is drawn) or **model** (none yet: the real-number model is not built). Figures come from
+transistors, the sequencer in Icarus through ngspice's d_cosim), **extracted** (the drawn core
+alone, in its own section; the converter still runs its schematic) or **model** (none yet: the real-number model is not built). Figures come from
 one `signoff run signoff/okera.toml`, made by `.ci/run` on a clean clone (the run's report is
 build/signoff/okera/report.json there).
 
@@ -91,9 +91,47 @@ also on the schematic.
 | mkdly | make delay, 19–26 ns, on the gap short yy | |
 | bias | feed-forward cascode mirror from iref; 40 µA | |
 
+## Core layout (extracted)
+
+The core (OTA, CMFB and capacitor array) is drawn in Magic by layout/core.tcl, with the kit's
+device generators and explicit wires, and `make layout` writes build/layout/core.gds. The
+capacitor array lies above the OTA and the CMFB. Its 24 units of C1, C2 and C3 (12.35 µm
+cap_mim_m3_1, four a capacitor) form a 6 × 4 common-centroid block in which every capacitor has
+one unit in each row, its p and n units side by side, and the column centroid in the middle. A
+ring of 24 dummy units, both plates on vss, surrounds it. Top plates leave in metal4 and bottom
+plates in metal3, on tracks between the rows, to one trunk per plate at the array's sides, p
+side left and n side right. In the OTA the matched pairs stand side by side (M3|M4, M5|M6,
+M7|M8, M9|M10) and the input pair is a cross-coupled quad of two-finger halves. The CMFB is a
+separate procedure of the script, with its switches in one row under a channel of buses.
+
+![core layout](plots/core_layout.png)
+
+The figures below come from `signoff run signoff/okera_core.toml` (the picture from
+doc/plots/core_layout.py).
+
+| item | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
+| LVS, Magic extraction against build/xschem/core.spice | 57 devices and 25 ports match |
+| area (bounding box) | 39 890 µm², 205.7 × 194.0 µm |
+| extracted wiring capacitance | 1474 fF |
+| planted layout fault (dummy rows' vss band onto the ap and an trunks) | caught by LVS |
+
+The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
+clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +0.5 V.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| core_gain, extracted (dB) | 72.7 | 72.7 | 72.4 | ≥ 66 |
+
+The same bench gives 74.0 dB on the schematic at tt, against 79.3 dB from ota_ac, whose
+bench holds the output common mode with an ideal amplifier. The difference is the switched
+CMFB. Its CS, refreshed once every 4 µs, loads each output like about 50 MΩ, and in the
+extraction the plate parasitics at sb add to CS.
+
 ## Not yet
 
-The model (SNDR, agreement with the transistors), the sequencer's OpenROAD flow, the drawn
-core and its extraction, the planted faults and a conv run with the sequencer's worst allowed
-output skew are not built; signoff/pending lists them with every row that is not met.
+The model (SNDR, agreement with the transistors), the sequencer's OpenROAD flow, the core's
+extraction in the converter, the planted circuit and logic faults and a conv run with the
+sequencer's worst allowed output skew are not built; signoff/pending lists them with every row that is not met.
 Noise figures will be estimates from .noise (ngspice's devices are silent in a transient).

@@ -224,3 +224,31 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   with .option method=gear trtol=1 (and reltol=1e-4) and the 200 ns maximum step gives 0
   wrong, the same figures as the 1 ns runs, in about 2x the time of the unsafe run. Not yet
   applied to conv: a comparator that "kept its previous decision" there may be this.
+
+## Core layout: the CMFB's risers shorted yp, yn and the CS plates
+- Failed: LVS of the first whole core found yp and yn shorted, with stp, sbp and vcm merged
+  into them.
+- Cause: the CMFB's NMOS switches stood in a row under its bus channel and the PMOS halves in a
+  row above it, at the same pitch and starting point. A metal3 riser going up from an NMOS and
+  one coming down from the PMOS above it shared their x and met inside the channel.
+- Fix: every CMFB transistor stands in one row under the channel, PMOS after NMOS, so all
+  risers go up and each has its own x.
+
+## Core layout: the dummy rows joined ap and an to vss
+- Failed: LVS found the ports ap, an and vss shorted.
+- Cause: the metal4 band that ties the top and bottom dummy rows to the vss trunks was drawn as
+  a path. A path's ends extend half its width (2 um) past its end points, onto the ap and an
+  trunks next to the vss trunks.
+- Fix: the band is a rectangle that ends on the vss trunks. The path is kept as the planted
+  layout fault (tests/faults/dummy_row_on_trunk.patch).
+
+## Core layout: Magic DRC errors at the first draw
+- Failed: mcon width and spacing errors at the corners of every guard ring, metal1 spacing at
+  the short-channel CMFB switches, and metal1 area at their unused gate pads.
+- Cause: the kit's generator, asked for metal1 on all four sides of a guard ring, overlaps the
+  mcon rows at the corners. On a 0.15 um device the two via1 pads on the drain and source stripes
+  are 0.08 um apart when their wider enclosure lies sideways, and a lone gate pad there is
+  0.067 um2 of metal1 against 0.083.
+- Fix: metal1 on the top and bottom of each ring only, with the script's own mcon where a
+  source strap meets a ring side; via1 pads with the wider enclosure above and below; metal1
+  added over the unused gate pad.
