@@ -68,6 +68,14 @@ rpb pb 0 1meg
 rqa qa 0 1meg
 rqb qb 0 1meg
 
+* ---------------------------------------------------------------- slow switch edges
+xslow2 sa2 sb2 din vdda 0 tgate n=6 ld=2
+xslow4 sa4 sb4 din vdda 0 tgate n=6 ld=4
+rsa2 sa2 0 1meg
+rsb2 sb2 0 1meg
+rsa4 sa4 0 1meg
+rsb4 sb4 0 1meg
+
 * ---------------------------------------------------------------- reference ladder
 xref vrefp vrefn th_hi th_mid th_lo 0 cmpref
 
@@ -107,6 +115,17 @@ meas tran tin_r when v(din)=$&vh rise=1
 meas tran tin_f when v(din)=$&vh fall=1
 meas tran tbrk_f when v(dbrk)=$&vh fall=1
 meas tran tmk_r when v(dmk)=$&vh rise=1
+let voff = 0.25
+let von = v(vdda)[0] - 0.25
+meas tran ts2_n when v(xslow2.enbuf)=$&voff fall=1
+meas tran ts2_p when v(xslow2.enb)=$&von rise=1
+meas tran ts4_n when v(xslow4.enbuf)=$&voff fall=1
+meas tran ts4_p when v(xslow4.enb)=$&von rise=1
+meas tran tm2_n when v(xslow2.enbuf)=$&voff rise=1
+let slow2_off_ns = (max(ts2_n, ts2_p) - tin_f)*1e9
+let slow4_off_ns = (max(ts4_n, ts4_p) - tin_f)*1e9
+let slow2_on_ns = (tm2_n - tin_r)*1e9
+print slow2_off_ns slow4_off_ns slow2_on_ns
 let brkdly_ns = (tbrk_f - tin_f)*1e9
 let mkdly_ns = (tmk_r - tin_r)*1e9
 print brkdly_ns mkdly_ns

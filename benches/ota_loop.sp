@@ -1,7 +1,7 @@
 OKERA ota_loop: closed-loop phase margin of the OTA in IDLE, S, P1, P2, P3 and of its CMFB loop
 *
-* The deck builds okera_ana's analog netlist around the OTA (the plate switches with their m,
-* the break and make delays, the gap short, the capacitor array, the CMFB, the comparators on Y
+* The deck builds okera_ana's analog netlist around the OTA (the plate switches, the delay
+* cells, the gap short and X equaliser, the capacitor array, the CMFB, the comparators on Y
 * with cmpref, the bias cell, the routing estimates) from the cells, with two breaks in it:
 *   X: the X-side switches (xy, ax, cx, fx) meet on xs; core's X (the OTA's input with its 10 fF
 *      of wire) is joined to xs through an injection pair, one per side;
@@ -91,6 +91,7 @@ vsw_hithh s_hithh 0 dc 0
 vsw_cm1   s_cm1   0 dc 0
 vsw_cm2   s_cm2   0 dc 0
 vsw_yy    s_yy    0 dc 0
+vsw_xx    s_xx    0 dc 0
 vsw_cmpclk s_cmpclk 0 dc 0
 rsw_xy    s_xy    sw_xy    500
 rsw_ax    s_ax    sw_ax    500
@@ -112,19 +113,26 @@ rsw_hithh s_hithh sw_hithh 500
 rsw_cm1   s_cm1   sw_cm1   500
 rsw_cm2   s_cm2   sw_cm2   500
 rsw_yy    s_yy    sw_yy    500
+rsw_xx    s_xx    sw_xx    500
 rsw_cmpclk s_cmpclk sw_cmpclk 500
 
 * ---- okera_ana around the OTA, as in spice/okera.spice ----
-* break delays on the switches that open after a constant-potential partner
-xdby  sw_by  e_by  vdda vss brkdly
-xddc  sw_dc  e_dc  vdda vss brkdly
-xdax  sw_ax  e_ax  vdda vss brkdly
-xdbrp sw_brp e_brp vdda vss brkdly
-xdbrc sw_brc e_brc vdda vss brkdly
-xdbrn sw_brn e_brn vdda vss brkdly
-xdfx  sw_fx  e_fx  vdda vss brkdly
-* make delay on the gap short
-xdyy  sw_yy  e_yy  vdda vss mkdly
+* delay cells on the enable lines
+xdby   sw_by  e_by   vdda vss dly
+xddc   sw_dc  e_dc   vdda vss dly
+xdfx   sw_fx  e_fx   vdda vss dly
+xdax1  sw_ax  e1_ax  vdda vss dly
+xdax2  e1_ax  e_ax   vdda vss dly
+xdbrp1 sw_brp e1_brp vdda vss dly
+xdbrp2 e1_brp e_brp  vdda vss dly
+xdbrn1 sw_brn e1_brn vdda vss dly
+xdbrn2 e1_brn e_brn  vdda vss dly
+xmbrc  sw_brc m_brc  vdda vss mkdly
+xdbrc1 m_brc  e1_brc vdda vss dly
+xdbrc2 e1_brc e_brc  vdda vss dly
+xmcx   sw_cx  e_cx   vdda vss mkdly
+xmyy   sw_yy  e_yy   vdda vss mkdly
+xmxx   sw_xx  e_xx   vdda vss mkdly
 
 * core's parts and routing estimates (build/xschem/core.spice), with vcmfb broken
 xota xp xn yp yn vcmfbo vbn vbnc vbp vbpc vdda vss ota
@@ -134,6 +142,20 @@ cwxp xp vss 10f
 cwxn xn vss 10f
 cwyp yp vss 15f
 cwyn yn vss 15f
+* the drawn cells carry no wire loads of their own: the bench puts back the estimates for
+* their schematics, each MIM's bottom plate to substrate (a, c, f) and the top plates' wires
+cbap ap vss 21.2f
+cban an vss 21.2f
+cbcp cp vss 21.2f
+cbcn cn vss 21.2f
+cbfp fp vss 21.2f
+cbfn fn vss 21.2f
+cwbp bp vss 5f
+cwbn bn vss 5f
+cwdp dp vss 5f
+cwdn dn vss 5f
+cwep ep vss 5f
+cwen en vss 5f
 
 * plate switches, p side; the X-side ones on xsp
 xsxyp xsp yp sw_xy vdda vss tgate n=2
@@ -143,7 +165,7 @@ xsbyp bp yp e_by vdda vss tgate n=6
 xsbrpp bp vrefp e_brp vdda vss tgate n=4
 xsbrcp bp vcm e_brc vdda vss tgate n=4
 xsbrnp bp vrefn e_brn vdda vss tgate n=4
-xscxp cp xsp sw_cx vdda vss tgate n=6
+xscxp cp xsp e_cx vdda vss tgate n=6 ld=2
 xsdyp dp yp sw_dy vdda vss tgate n=6
 xsdcp dp vcm e_dc vdda vss tgate n=2
 xseyp ep yp sw_ey vdda vss tgate n=6
@@ -157,14 +179,15 @@ xsbyn bn yn e_by vdda vss tgate n=6
 xsbrpn bn vrefn e_brp vdda vss tgate n=4
 xsbrcn bn vcm e_brc vdda vss tgate n=4
 xsbrnn bn vrefp e_brn vdda vss tgate n=4
-xscxn cn xsn sw_cx vdda vss tgate n=6
+xscxn cn xsn e_cx vdda vss tgate n=6 ld=2
 xsdyn dn yn sw_dy vdda vss tgate n=6
 xsdcn dn vcm e_dc vdda vss tgate n=2
 xseyn en yn sw_ey vdda vss tgate n=6
 xsfxn fn xsn e_fx vdda vss tgate n=6
 xsfcn fn vcm sw_fc vdda vss tgate n=2
-* gap short Yp-Yn (open here: it closes only in the gaps between phases)
+* gap short Yp-Yn and X equaliser (open here: they close only in the gaps between phases)
 xsyy yp yn e_yy vdda vss tgate n=2
+xsxx xsp xsn e_xx vdda vss tgate n=1
 
 * input mux: its outputs are the b plates
 xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
@@ -189,7 +212,7 @@ cwby e_by vss 15f
 cwbrp e_brp vss 15f
 cwbrc e_brc vss 15f
 cwbrn e_brn vss 15f
-cwcx sw_cx vss 15f
+cwcx e_cx vss 15f
 cwdy sw_dy vss 15f
 cwdc e_dc vss 15f
 cwey sw_ey vss 15f
@@ -206,6 +229,12 @@ cwthm th_mid vss 10f
 cwchi cmp_hi vss 5f
 cwclo cmp_lo vss 5f
 cwyy e_yy vss 15f
+cwxx e_xx vss 15f
+cwa1 e1_ax vss 3f
+cwb1p e1_brp vss 3f
+cwb1c e1_brc vss 3f
+cwb1n e1_brn vss 3f
+cwmbc m_brc vss 3f
 
 * ---- injection at the breaks (bench, to measure): Vi in series, forward (+) side on the
 * amplifier's input; Ii into the return side. Both are 0 at DC.

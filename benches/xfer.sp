@@ -59,11 +59,11 @@ rlo lo_s set_lo 100
 * ---------------------------------------------------------------- converter, decisions from the bench
 xseq clk rst_n start set_hi set_lo
 + sw_xy sw_ax sw_ac sw_bm0 sw_bm1 sw_by sw_brp sw_brc sw_brn sw_cx sw_dy sw_dc sw_ey sw_fx sw_fc
-+ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_cmpclk
++ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_xx sw_cmpclk
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vddd 0 okera_seqio
 xana in0p in0n in1p in1n vrefp vrefn vcm iref
 + sw_xy sw_ax sw_ac sw_bm0 sw_bm1 sw_by sw_brp sw_brc sw_brn sw_cx sw_dy sw_dc sw_ey sw_fx sw_fc
-+ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_cmpclk cmp_hi cmp_lo
++ sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_xx sw_cmpclk cmp_hi cmp_lo
 + ap an bp bn cp cn dp dn ep en fp fn vdda 0 okera_ana
 
 .tran 20n 109u 0 200n

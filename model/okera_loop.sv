@@ -43,7 +43,7 @@ module okera_loop #(
     parameter real CP_C1    = 0.33,  // Cp/C1, parasitic at X (enters only with finite A0)
     parameter real T_DECIDE = 0.0    // ns, comparator decision time after the strobe
 ) (
-    input  wire [19:0] sw,        // switch enables from okera_seq, 1 = closed (sw[19], the gap
+    input  wire [20:0] sw,        // switch enables from okera_seq, 1 = closed (sw[19], the gap
                                   // short, acts only in the open-loop gaps, which this model skips)
     input  wire        cmp_clk,   // comparator strobe
     input  real        vin0,      // V differential, channel 0

@@ -61,7 +61,7 @@ module okera_seq (
     input  wire        start,
     input  wire        cmp_hi,
     input  wire        cmp_lo,
-    output wire [19:0] sw,
+    output wire [20:0] sw,
     output wire        cmp_clk,
     output reg  [9:0]  code,
     output reg         code_ch,
@@ -90,6 +90,7 @@ module okera_seq (
   localparam int CM1    = 17;  // CMFB phase 1
   localparam int CM2    = 18;  // CMFB phase 2
   localparam int YY     = 19;  // Yp to Yn, in the open-loop gap of every conversion clock
+  localparam int XX     = 20;  // Xp to Xn, in the gaps where X is joined to no plate
 
   // Phase table (both sides), bits 0..14. P2's ref switch is added from the decision.
   localparam logic [14:0] M_IDLE = 15'(1<<XY | 1<<AC | 1<<BRC | 1<<CX | 1<<DC | 1<<EY | 1<<FC);
@@ -275,6 +276,25 @@ module okera_seq (
     if (!rst_i_n) yy_q <= 1'b0;
     else          yy_q <= yy_p;
   assign sw[YY] = yy_p ^ yy_q;
+
+  // ---------------------------------------------------------------- X equaliser xx
+  // In the gaps that end P2 and P3 (n = 3k+1 and 3k+2, k = 1..9) X is joined to no plate once
+  // ax, cx and fx have opened, and the charge left on X's own capacitance by those switches
+  // depends on the residue and on d. xx shorts Xp to Xn there, so every phase starts from the
+  // same X. Its closing is delayed in transistors until the plate switches are open; it opens
+  // at F, before the switches that join X make (those make late in transistors). Never on with
+  // xy, ax, cx or fx; not in the gap that ends P1, where X still holds C1 and C2.
+  reg xx_p, xx_q;
+  function automatic logic xx_at(input logic act, input logic [4:0] n);
+    xx_at = act && (phase_at(act, n) == PH_P3 || (phase_at(act, n) == PH_P1 && n != 5'd2));
+  endfunction
+  always @(posedge clk or negedge rst_i_n)
+    if (!rst_i_n) xx_p <= 1'b0;
+    else if (xx_at(busy_nx, n_nx)) xx_p <= ~xx_p;
+  always @(negedge clk or negedge rst_i_n)
+    if (!rst_i_n) xx_q <= 1'b0;
+    else          xx_q <= xx_p;
+  assign sw[XX] = xx_p ^ xx_q;
 
   // ---------------------------------------------------------------- CMFB phases
   // Free-running divide-by-four from clk's falling edges, never reset, so the CMFB runs in

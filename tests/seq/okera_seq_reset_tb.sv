@@ -2,7 +2,7 @@
 //
 // The sequencer powers up with every flop unknown and its inputs unknown: rst_n, start and the
 // comparator outputs are x until rst_n falls between two clock edges. From that instant on, all
-// 34 outputs (sw[19:0], cmp_clk, code[9:0], code_ch, code_valid, busy) are checked on every
+// 35 outputs (sw[20:0], cmp_clk, code[9:0], code_ch, code_valid, busy) are checked on every
 // change and four times a clock, through the reset, its release, two frames converting
 // around the ideal loop model, a reset in the middle of a word and a frame after it. The
 // comparator inputs are x whenever busy is low, and start is x while rst_n is low: inputs the
@@ -25,7 +25,7 @@ module okera_seq_reset_tb (
 
   logic        rst_n = 1'bx;
   logic        start = 1'bx;
-  wire  [19:0] sw;
+  wire  [20:0] sw;
   wire         cmp_clk;
   wire  [9:0]  code;
   wire         code_ch, code_valid, busy;
@@ -43,24 +43,24 @@ module okera_seq_reset_tb (
       .sw(sw), .cmp_clk(cmp_clk), .vin0(vin0), .vin1(vin1),
       .cmp_hi(hi_m), .cmp_lo(lo_m), .y(y));
 
-  wire [33:0] outs = {busy, code_valid, code_ch, code, cmp_clk, sw};
+  wire [34:0] outs = {busy, code_valid, code_ch, code, cmp_clk, sw};
 
   function automatic string out_name(input int i);
-    if (i < 20)  return $sformatf("sw[%0d]", i);
-    if (i == 20) return "cmp_clk";
-    if (i < 31)  return $sformatf("code[%0d]", i - 21);
-    if (i == 31) return "code_ch";
-    if (i == 32) return "code_valid";
+    if (i < 21)  return $sformatf("sw[%0d]", i);
+    if (i == 21) return "cmp_clk";
+    if (i < 32)  return $sformatf("code[%0d]", i - 22);
+    if (i == 32) return "code_ch";
+    if (i == 33) return "code_valid";
     return "busy";
   endfunction
 
   logic        armed = 1'b0;   // from rst_n's first assertion on
-  logic [33:0] seen_unknown = '0;
+  logic [34:0] seen_unknown = '0;
   int          checks = 0;
 
   task automatic look(input string when);
     checks++;
-    for (int i = 0; i < 34; i++)
+    for (int i = 0; i < 35; i++)
       if ((outs[i] !== 1'b0 && outs[i] !== 1'b1) && !seen_unknown[i]) begin
         seen_unknown[i] = 1'b1;
         $display("UNKNOWN  %0t ns  %s is %b (%s)", $realtime, out_name(i), outs[i], when);
@@ -108,7 +108,7 @@ module okera_seq_reset_tb (
     repeat (5) @(posedge clk);
 
     unknown_outputs = $countones(seen_unknown);
-    $display("okera_seq_reset_tb: %0d looks at all 33 outputs after reset, %0d bits ever unknown",
+    $display("okera_seq_reset_tb: %0d looks at all 35 outputs after reset, %0d bits ever unknown",
              checks, unknown_outputs);
     done = 1'b1;
   end

@@ -13,7 +13,9 @@
 //   edges     every output changes only at its own edge: enables make at F and break at R
 //             (ey, dy and ac may break at F; cm1 and cm2 break at F too; the gap short yy
 //             makes at R, its closing delayed in transistors, and breaks at F, on from R to
-//             F of every conversion clock n = 2..30 and never with xy), cmp_clk rises at R
+//             F of every conversion clock n = 2..30 and never with xy; the X equaliser xx
+//             likewise, in clocks n = 3k+1 and 3k+2 from 4 to 29, never with xy, ax, cx or
+//             fx), cmp_clk rises at R
 //             and falls at F, busy at R, code, code_ch and code_valid at F; rst_n's
 //             assertion is the one exception
 //   conflicts no pair of the conflict list is ever on together, and a switch makes at least
@@ -41,7 +43,7 @@ module okera_seq_tb;
   logic        rst_n = 1'bx;
   logic        start = 1'b0;
   wire         cmp_hi, cmp_lo;
-  wire  [19:0] sw;
+  wire  [20:0] sw;
   wire         cmp_clk;
   wire  [9:0]  code;
   wire         code_ch, code_valid, busy;
@@ -85,6 +87,7 @@ module okera_seq_tb;
       8: return "brn";     9: return "cx";     10: return "dy";     11: return "dc";
      12: return "ey";     13: return "fx";     14: return "fc";     15: return "hi_th0";
      16: return "hi_thh"; 17: return "cm1";    18: return "cm2";    19: return "yy";
+     20: return "xx";
       default: return "?";
     endcase
   endfunction
@@ -341,6 +344,12 @@ module okera_seq_tb;
       fail($sformatf("yy is %b (%s)", sw[19], at));
     if (sw[19] === 1'b1 && sw[0] !== 1'b0)
       fail($sformatf("yy on with xy (%s)", at));
+    // X equaliser: on from R to F of the clocks that begin P3 and of those that begin P1 but
+    // cycle 1's (n = 3k+1, 3k+2, k = 1..9), never with a switch that joins X
+    if (sw[20] !== ((where == "after R") && g_busy && g_n >= 4 && g_n <= 29 && g_n % 3 != 0))
+      fail($sformatf("xx is %b (%s)", sw[20], at));
+    if (sw[20] === 1'b1 && (sw[0] !== 1'b0 || sw[1] !== 1'b0 || sw[9] !== 1'b0 || sw[13] !== 1'b0))
+      fail($sformatf("xx on with xy, ax, cx or fx (%s)", at));
     // CMFB phases: known, never together, changing only at F, in the order cm1, none, cm2,
     // none, one clock each.
     if (sw[17] === 1'bx || sw[18] === 1'bx || (sw[17] & sw[18]) !== 1'b0)
@@ -376,7 +385,7 @@ module okera_seq_tb;
   function automatic logic at_f();   return checking && (t_ps() % 1_000_000) == 0;       endfunction
   function automatic logic at_rst(); return rst_n !== 1'b1 || $realtime == t_rst_fall;   endfunction
 
-  logic [19:0] sw_was;
+  logic [20:0] sw_was;
   realtime     t_fall [19];
   logic        cmp_was;
   initial for (int i = 0; i < 19; i++) t_fall[i] = -1.0e9;
@@ -410,11 +419,17 @@ module okera_seq_tb;
     sw_was = sw;
   end
 
-  // yy makes at R (its closing is delayed in transistors) and breaks at F.
+  // yy and xx make at R (their closing is delayed in transistors) and break at F.
   always @(sw[19]) begin
     if (checking && !at_rst()) begin
       if (sw[19] === 1'b1 && !at_r()) fail("yy made off a rising edge");
       if (sw[19] === 1'b0 && !at_f()) fail("yy broke off a falling edge");
+    end
+  end
+  always @(sw[20]) begin
+    if (checking && !at_rst()) begin
+      if (sw[20] === 1'b1 && !at_r()) fail("xx made off a rising edge");
+      if (sw[20] === 1'b0 && !at_f()) fail("xx broke off a falling edge");
     end
   end
 

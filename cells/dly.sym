@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname m=@m"
-template="name=x1 m=1"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -21,4 +21,4 @@ B 5 67.5 -2.5 72.5 2.5 {name=out dir=out}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdda dir=inout}
 B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
 T {@name} -50 -65 0 0 0.2 0.2 {}
-T {brkdly} -40 -10 0 0 0.2 0.2 {}
+T {dly} -40 -10 0 0 0.2 0.2 {}

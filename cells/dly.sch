@@ -8,14 +8,11 @@ C {ipin.sym} -500 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -500 -270 0 0 {name=p2 lab=out}
 C {iopin.sym} -500 -240 0 0 {name=p3 lab=vdda}
 C {iopin.sym} -500 -210 0 0 {name=p4 lab=vss}
-T {brkdly: break delay. out = in OR (in delayed): a rising edge of in passes
-through the NOR and the output inverter at once (~0.1 ns); a falling edge
-waits for the delayed copy, ind, to fall too (~3 ns).
-Delay: two inverters at L = 2 um (W = 0.42 um) each loading the next; long-L
-inverters vary little with corner (mobility is higher at -40 C), so the
-fall delay is 3.0 ns at ff_hot (>= 2 ns), 3.6 ns at tt, 4.4 ns at ss_cold (<= 8 ns).
-NOR (NMOS 1 um, series PMOS 2 um) and the output inverter (NMOS 1.5 um,
-PMOS 3 um) give ~0.1 ns edges into 8 tgate driver units plus 10 fF of wire.} -500 -700 0 0 0.25 0.25 {}
+T {dly: both edges of in delayed alike, about 3.6 ns at tt (3.1 ns ff_hot, 4.6 ns ss_cold).
+Delay line: two inverters at L = 2 um (W = 0.42 um), each loading the next; long-L
+inverters vary little over the corners. A plain inverter (NMOS 1 um, PMOS 2 um) and the
+output inverter (NMOS 1.5 um, PMOS 3 um) restore ~0.1 ns edges into 8 tgate driver units
+and 15 fF of wire.} -500 -700 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=MD1p W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -420 0 0 0 {name=l1 lab=in}
@@ -40,31 +37,18 @@ C {lab_pin.sym} -290 100 0 0 {name=l13 lab=d1}
 C {lab_pin.sym} -250 70 0 1 {name=l14 lab=ind}
 C {lab_pin.sym} -250 130 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} -250 100 0 1 {name=l16 lab=vss}
-T {NOR(in, ind)} -120 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -100 0 0 0 {name=MP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -100 0 0 0 {name=MB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -120 0 0 0 {name=l17 lab=in}
+C {lab_pin.sym} -120 0 0 0 {name=l17 lab=ind}
 C {lab_pin.sym} -80 -30 0 1 {name=l18 lab=vdda}
-C {lab_pin.sym} -80 30 0 1 {name=l19 lab=m}
+C {lab_pin.sym} -80 30 0 1 {name=l19 lab=nb}
 C {lab_pin.sym} -80 0 0 1 {name=l20 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} -100 100 0 0 {name=MP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 100 0 0 {name=MB1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -120 100 0 0 {name=l21 lab=ind}
-C {lab_pin.sym} -80 70 0 1 {name=l22 lab=m}
-C {lab_pin.sym} -80 130 0 1 {name=l23 lab=nb}
-C {lab_pin.sym} -80 100 0 1 {name=l24 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 30 200 0 0 {name=MN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 10 200 0 0 {name=l25 lab=in}
-C {lab_pin.sym} 50 170 0 1 {name=l26 lab=nb}
-C {lab_pin.sym} 50 230 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 50 200 0 1 {name=l28 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 160 200 0 0 {name=MN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 140 200 0 0 {name=l29 lab=ind}
-C {lab_pin.sym} 180 170 0 1 {name=l30 lab=nb}
-C {lab_pin.sym} 180 230 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 180 200 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} -80 70 0 1 {name=l22 lab=nb}
+C {lab_pin.sym} -80 130 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} -80 100 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MO2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 280 0 0 0 {name=l33 lab=nb}
