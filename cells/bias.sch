@@ -13,10 +13,12 @@ C {opin.sym} -700 -50 0 0 {name=p6 lab=vbc1}
 C {opin.sym} -700 -20 0 0 {name=p7 lab=vbc2}
 C {iopin.sym} -700 10 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -700 40 0 0 {name=p9 lab=vss}
-T {bias: wide-swing cascode mirrors from a 10 uA bench current into iref.
+T {------------------------------------------------------------
+bias.sch  wide-swing cascode bias from a bench current
+------------------------------------------------------------
 NMOS reference, self-biased: iref flows through R0 and R1 into the cascode MNRC
 and the diode-like MNR (gate at the bottom of R1). vbnc - vbn = 10 uA x R1,
-so MNR's Vds = vbnc - Vgs(MNRC), about 0.29 V: the OTA's sinks and tail copy it.
+so MNR's Vds = vbnc - Vgs(MNRC), about 0.25 V: the OTA's sinks copy it.
 Branch A copies the NMOS reference into the PMOS wide-swing reference (vbp);
 branch B makes vbpc on the diode MPB. Every current comes from iref through
 mirrors, with no loop, so there is no zero-current state and no start-up circuit.
@@ -25,14 +27,16 @@ C {sky130_fd_pr/res_high_po.sym} -300 -350 0 0 {name=R0 W=0.35 L=5 model=res_hig
 C {lab_pin.sym} -300 -380 0 1 {name=l1 lab=iref}
 C {lab_pin.sym} -300 -320 0 1 {name=l2 lab=vbnc}
 C {lab_pin.sym} -320 -350 0 0 {name=l3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R1 W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 -200 0 0 {name=R1 W=0.35 L=31 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -230 0 1 {name=l4 lab=vbnc}
 C {lab_pin.sym} -300 -170 0 1 {name=l5 lab=vbn}
 C {lab_pin.sym} -320 -200 0 0 {name=l6 lab=vss}
 T {R0 (res_high_po 0.35 x 5 um, about 5 kOhm): keeps the bench pin
 iref a node apart from vbnc (50 mV).
-R1 (0.35 x 35 um, about 36 kOhm at tt): 10 uA x R1 sets vbnc - vbn
-= 0.36 V, leaving 0.26-0.31 V across the sinks (ff_hot .. ss_cold).} -250 -420 0 0 0.2 0.2 {}
+R1 (0.35 x 31 um, about 32 kOhm at tt): 10 uA x R1 sets vbnc - vbn
+= 0.32 V, leaving 0.20-0.31 V across MNR and the OTA's sinks (ss_rclow ..
+ff_rchigh), 0.1 V or more above their Vdsat. At 35 um MNAC was left 83 mV
+against a Vdsat of 92 mV at ss_cold, where vbp is lowest.} -250 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -50 0 0 {name=MNRC W=8 L=1 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -320 -50 0 0 {name=l7 lab=vbnc}
@@ -75,7 +79,7 @@ T {Branch A: MNA/MNAC copy the reference (10 uA) into the PMOS
 wide-swing reference MPR/MPRC, whose gate (vbp) is at MPRC's drain.
 MPR: 2 fingers of the PMOS unit (12/3 um, 5 uA); MPRC: 2 fingers of the
 PMOS cascode unit (12/1 um). PMOS Vt is near 1 V (1.2 V at ss_cold), so
-vbp sits at 0.38 V at ss_cold, still above the 0.3 V the cascoded sink needs.} 350 -430 0 0 0.2 0.2 {}
+vbp sits at 0.38 V at ss_cold: MNAC keeps 0.11 V (Vdsat 0.09 V) above na1.} 350 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MPB W=8 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 -200 0 0 {name=l31 lab=vbpc}
