@@ -213,13 +213,14 @@ is inside 10 mV after three refreshes. Only CS sets the static error:
 the charge that the top switches leave on st moves the output CM by q/CS.} 1400 -400 0 0 0.2 0.2 {}
 T {phase drivers} -600 350 0 0 0.2 0.2 {}
 T {cm1d and cm2d reach the bottom-plate switches 0.5 ns after cm1 and cm2 reach
-the top-plate ones (MPD1/MND1, MPD2/MND2: L = 2 um). The top switch then fixes the charge on st and
-vcmfb, and the bottom switch's charge only moves a floating plate pair.} -600 1230 0 0 0.2 0.2 {}
+the top-plate ones (MPD1/MND1, MPD2/MND2: L = 2 um). The top switch then fixes
+the charge on st and vcmfb, and the bottom switch's charge only moves a
+floating plate pair.} -600 1230 0 0 0.2 0.2 {}
 T {switches} 300 350 0 0 0.2 0.2 {}
-T {MS2, MS4: top-plate switches, regular NMOS 0.84/0.15 um, equal so that their
-channel charges cancel over a cycle: what MS2 leaves on st when cm1 falls
-balances what MS4 leaves on st (and takes from vcmfb) when cm2 falls.
-MD4: dummy, half of MS4, drain and source on vcmfb, gate cm2b: when cm2 falls it
-takes back the half of MS4's charge that lands on vcmfb. Without it the
+T {MS2, MS4: top-plate switches, regular NMOS 0.84/0.15 um. They are kept equal:
+the channel charge that MS2 leaves on st at the end of cm1 balances the share
+of MS4's that st carries away at the end of cm2.
+MD4: dummy, half of MS4, drain and source on vcmfb, gate cm2b. When cm2 falls
+it takes back the half of MS4's charge that lands on vcmfb. Without it the
 output CM rides 6 mV high for three clocks in four (ff_hot).
 MS1, MS3: bottom-plate switches on vcm and Y (0.55-1.25 V), low-Vt CMOS.} 1400 350 0 0 0.2 0.2 {}

@@ -224,3 +224,31 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   with .option method=gear trtol=1 (and reltol=1e-4) and the 200 ns maximum step gives 0
   wrong, the same figures as the 1 ns runs, in about 2x the time of the unsafe run. Not yet
   applied to conv: a comparator that "kept its previous decision" there may be this.
+
+## CMFB: its own switch charge held the output CM 6-13 mV above vcm (cmfb)
+- Failed: startup at ff_hot never entered the 10 mV band. The output CM sat within 1 mV of
+  vcm for the one clock in four that cm2 is high, and 13.7 mV above it for the other three
+  (mean 9.4 mV at ff_hot, 6.2 mV at tt), with vcmfb - vbn under 1 mV.
+- Cause: when cm2 falls, MS4 (NMOS 1/0.15 um between st and vcmfb) leaves about half of its
+  channel charge on vcmfb. The loop puts vcmfb back by moving Y, so the output CM steps by
+  that charge over CC (80.6 fF) until the next refresh. The charge that the top switches leave
+  on st cancels over a cycle (MS2's at the end of cm1 against MS4's share at the end of cm2);
+  the bottom-plate switches opened at the same edge as the top ones.
+- Fix: MD4, a dummy of half MS4's width on vcmfb driven by cm2b, takes that charge back; MS2
+  and MS4 are 0.84/0.15 um and stay equal; the bottom-plate switches are driven 0.5 ns late
+  (long-L inverter), so the top switch fixes the charge on st and vcmfb; CS is four units
+  (322 fF), which also cuts a CM error to 1/5 a refresh. Without the dummy the same cell still
+  sits 6.1 mV high at ff_hot. Static CM error is now -1.1 to +0.1 mV at the three corners and
+  the five crossings, and the CM is within 10 mV 4-8 us after the ramp (startup).
+
+## Bias: MNAC in triode at ss_cold (bias)
+- Failed: bias_tb at ss_cold gave MNAC (branch A's cascode) 83 mV of Vds against a Vdsat of
+  92 mV (margin -11 mV). The copy error was still small (-0.14 %), but the cascode had no
+  margin left.
+- Cause: MNAC sits between na1, which copies MNR's Vds (0.31 V at ss_cold, res high), and
+  vbp, the PMOS reference's gate, 0.38 V at ss_cold (1.7 V less the PMOS Vsg at -40 C).
+- Fix: R1 from 35 to 31 um, so MNR, MNA and the OTA's sinks keep 0.20-0.31 V (0.1 V or more
+  above their Vdsat) and MNAC keeps 23 mV of margin at ss_cold. Dropping MNAC instead made
+  branch A 1-5 % high (MNA's Vds at vbp), which moved vcmfb - vbn by up to 6 mV; a tap on R1
+  for MNAC's gate gave the same margin with a copy error of -0.8 %. The shorter R1 costs the
+  OTA 0.3 dB of gain at tt and 0.9 dB at ff_hot (ota_ac: 79.0 and 77.4 dB).
