@@ -13,7 +13,6 @@
 *   margin_min_mv                 the lowest of them
 *   i_bias_ua power_bias_uw       the cell's own supply current (iref not counted) and power
 *   vbn_ramp_err_mv               vbn 20 us after a supply ramp from 0, against the operating point
-.param vdd=1.8
 
 * ---------------------------------------------------------------- supplies
 * the bias cell on its own supply so that its current can be read

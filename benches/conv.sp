@@ -15,7 +15,7 @@
 * Stimulus: supplies ramp from 0 in 10 us through 1 Ohm, with rst_n low and the clock running,
 * so that the switched-capacitor CMFB starts as it does on the chip (it has no DC operating
 * point); vcm and the references through 20 and 10 Ohm (an on-chip buffer's output); inputs
-* through 1 kOhm; clock and control through 100 Ohm with 1 ns edges. rst_n rises at 40.2 us,
+* through 1 kOhm; clock and control through 100 Ohm with 1 ns edges. rst_n rises at 22.2 us,
 * and the first start comes 1.1 us later, off the clock edges, as in the meter.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
@@ -32,15 +32,15 @@ vrn vrefn_s 0 0.65
 rrn vrefn_s vrefn 10
 iref vdda iref 10u
 
-* inputs: in = 0.9 V +- Vin/2; levels change 1 us before each start (108.3, 176.3, 244.3, 312.3 us)
-vi0p i0p 0 pwl(0 0.900244140625 108.3u 0.900244140625 108.31u 0.84 176.3u 0.84 176.31u 1.09
-+ 244.3u 1.09 244.31u 0.71 312.3u 0.71 312.31u 0.965)
-vi0n i0n 0 pwl(0 0.899755859375 108.3u 0.899755859375 108.31u 0.96 176.3u 0.96 176.31u 0.71
-+ 244.3u 0.71 244.31u 1.09 312.3u 1.09 312.31u 0.835)
-vi1p i1p 0 pwl(0 0.71 108.3u 0.71 108.31u 0.965 176.3u 0.965 176.31u 0.900244140625
-+ 244.3u 0.900244140625 244.31u 0.84 312.3u 0.84 312.31u 1.09)
-vi1n i1n 0 pwl(0 1.09 108.3u 1.09 108.31u 0.835 176.3u 0.835 176.31u 0.899755859375
-+ 244.3u 0.899755859375 244.31u 0.96 312.3u 0.96 312.31u 0.71)
+* inputs: in = 0.9 V +- Vin/2; levels change 1 us before each start (90.3, 158.3, 226.3, 294.3 us)
+vi0p i0p 0 pwl(0 0.900244140625 90.3u 0.900244140625 90.31u 0.84 158.3u 0.84 158.31u 1.09
++ 226.3u 1.09 226.31u 0.71 294.3u 0.71 294.31u 0.965)
+vi0n i0n 0 pwl(0 0.899755859375 90.3u 0.899755859375 90.31u 0.96 158.3u 0.96 158.31u 0.71
++ 226.3u 0.71 226.31u 1.09 294.3u 1.09 294.31u 0.835)
+vi1p i1p 0 pwl(0 0.71 90.3u 0.71 90.31u 0.965 158.3u 0.965 158.31u 0.900244140625
++ 226.3u 0.900244140625 226.31u 0.84 294.3u 0.84 294.31u 1.09)
+vi1n i1n 0 pwl(0 1.09 90.3u 1.09 90.31u 0.835 158.3u 0.835 158.31u 0.899755859375
++ 226.3u 0.899755859375 226.31u 0.96 294.3u 0.96 294.31u 0.71)
 ri0p i0p in0p 1k
 ri0n i0n in0n 1k
 ri1p i1p in1p 1k
@@ -49,15 +49,15 @@ ri1n i1n in1n 1k
 * clock 1 MHz, rising edges at 0.5 us + k us; control
 vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 40.2u 0 40.201u {vddd})
+vrst rst_s 0 pwl(0 0 22.2u 0 22.201u {vddd})
 rrst rst_s rst_n 100
-vstart start_s 0 pulse(0 {vddd} 41.3u 1n 1n 2u 68u 5)
+vstart start_s 0 pulse(0 {vddd} 23.3u 1n 1n 2u 68u 5)
 rstart start_s start 100
 
 xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vdda vddd 0 okera
 
-.tran 20n 382u 0 200n
+.tran 20n 364u 0 200n
 
 .control
 set num_threads=1

@@ -7,7 +7,6 @@ OKERA core_gain: open-loop differential DC gain of the OTA inside core, CMFB clo
 * the lowest of the four slopes dY/dX between neighbouring levels.
 * The core (extracted under sign-off) and the models come from the sign-off tool; the bias cell
 * is the project's schematic; {vdd} and {vddd} are set per corner.
-.param vdd=1.8 vddd=1.8
 .include ../build/xschem/bias.spice
 
 * ---------------------------------------------------------------- supplies and bias

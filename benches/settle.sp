@@ -4,15 +4,15 @@
 * phases, so that each active window (falling edge to the next rising edge) lasts 5 us and the
 * value at its end is the final value. Each phase starts from the gap state that the real
 * sequence leaves before it (Y near zero after the gap short):
-*   P1  ch0 at +0.49 V, cycle 1: Y steps from reset to +0.49 V         window 45.0 - 50.0 us
-*   P3  ch0 at +0.49 V, cycle 1: Y steps back to V = +0.49 V           window 51.5 - 56.5 us
-*   P2  ch1 at +0.14 V, cycle 1: d = +1, Y steps to V - Vref = -0.36 V window 87.0 - 92.0 us
+*   P1  ch0 at +0.49 V, cycle 1: Y steps from reset to +0.49 V         window 27.0 - 32.0 us
+*   P3  ch0 at +0.49 V, cycle 1: Y steps back to V = +0.49 V           window 33.5 - 38.5 us
+*   P2  ch1 at +0.14 V, cycle 1: d = +1, Y steps to V - Vref = -0.36 V window 69.0 - 74.0 us
 * P2's largest step is near V = Vref/4 with d = +1; 0.14 V keeps 15 mV from the threshold.
 * meas/settle_post.tcl prints t_settle_ns, the worst time to stay within 0.25 LSB (0.244 mV) of
 * the final value, and each phase's (t_settle_ns_1..3 = P1, P3, P2); the deck prints the step
 * of each. reltol 1e-4 resolves the 0.244 mV band on nodes near 1 V (0.1 mV).
-* Supplies ramp from 0 in 10 us with rst_n low and the clock running; rst_n rises at 38.2 us and
-* start at 39.7 us, so R_0 of ch0 is 42.5 us and R_0 of ch1 is 83.5 us.
+* Supplies ramp from 0 in 10 us with rst_n low and the clock running; rst_n rises at 20.2 us and
+* start at 21.7 us, so R_0 of ch0 is 24.5 us and R_0 of ch1 is 65.5 us.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 .option reltol=1e-4
@@ -41,55 +41,46 @@ ri1p i1p in1p 1k
 ri1n i1n in1n 1k
 
 * ---------------------------------------------------------------- clock and control
-vclk clk_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 1.5u 0 1.501u {vddd} 2u {vddd} 
-+ 2.001u 0 2.5u 0 2.501u {vddd} 3u {vddd} 3.001u 0 3.5u 0 3.501u {vddd} 4u {vddd} 4.001u 0 
-+ 4.5u 0 4.501u {vddd} 5u {vddd} 5.001u 0 5.5u 0 5.501u {vddd} 6u {vddd} 6.001u 0 6.5u 0 
-+ 6.501u {vddd} 7u {vddd} 7.001u 0 7.5u 0 7.501u {vddd} 8u {vddd} 8.001u 0 8.5u 0 8.501u {vddd} 
-+ 9u {vddd} 9.001u 0 9.5u 0 9.501u {vddd} 10u {vddd} 10.001u 0 10.5u 0 10.501u {vddd} 
-+ 11u {vddd} 11.001u 0 11.5u 0 11.501u {vddd} 12u {vddd} 12.001u 0 12.5u 0 12.501u {vddd} 
-+ 13u {vddd} 13.001u 0 13.5u 0 13.501u {vddd} 14u {vddd} 14.001u 0 14.5u 0 14.501u {vddd} 
-+ 15u {vddd} 15.001u 0 15.5u 0 15.501u {vddd} 16u {vddd} 16.001u 0 16.5u 0 16.501u {vddd} 
-+ 17u {vddd} 17.001u 0 17.5u 0 17.501u {vddd} 18u {vddd} 18.001u 0 18.5u 0 18.501u {vddd} 
-+ 19u {vddd} 19.001u 0 19.5u 0 19.501u {vddd} 20u {vddd} 20.001u 0 20.5u 0 20.501u {vddd} 
-+ 21u {vddd} 21.001u 0 21.5u 0 21.501u {vddd} 22u {vddd} 22.001u 0 22.5u 0 22.501u {vddd} 
-+ 23u {vddd} 23.001u 0 23.5u 0 23.501u {vddd} 24u {vddd} 24.001u 0 24.5u 0 24.501u {vddd} 
-+ 25u {vddd} 25.001u 0 25.5u 0 25.501u {vddd} 26u {vddd} 26.001u 0 26.5u 0 26.501u {vddd} 
-+ 27u {vddd} 27.001u 0 27.5u 0 27.501u {vddd} 28u {vddd} 28.001u 0 28.5u 0 28.501u {vddd} 
-+ 29u {vddd} 29.001u 0 29.5u 0 29.501u {vddd} 30u {vddd} 30.001u 0 30.5u 0 30.501u {vddd} 
-+ 31u {vddd} 31.001u 0 31.5u 0 31.501u {vddd} 32u {vddd} 32.001u 0 32.5u 0 32.501u {vddd} 
-+ 33u {vddd} 33.001u 0 33.5u 0 33.501u {vddd} 34u {vddd} 34.001u 0 34.5u 0 34.501u {vddd} 
-+ 35u {vddd} 35.001u 0 35.5u 0 35.501u {vddd} 36u {vddd} 36.001u 0 36.5u 0 36.501u {vddd} 
-+ 37u {vddd} 37.001u 0 37.5u 0 37.501u {vddd} 38u {vddd} 38.001u 0 38.5u 0 38.501u {vddd} 
-+ 39u {vddd} 39.001u 0 39.5u 0 39.501u {vddd} 40u {vddd} 40.001u 0 40.5u 0 40.501u {vddd} 
-+ 41u {vddd} 41.001u 0 41.5u 0 41.501u {vddd} 42u {vddd} 42.001u 0 42.5u 0 42.501u {vddd} 
-+ 43u {vddd} 43.001u 0 43.5u 0 43.501u {vddd} 44u {vddd} 44.001u 0 44.5u 0 44.501u {vddd} 
-+ 45u {vddd} 45.001u 0 50u 0 50.001u {vddd} 50.5u {vddd} 50.501u 0 51u 0 51.001u {vddd} 
-+ 51.5u {vddd} 51.501u 0 56.5u 0 56.501u {vddd} 57u {vddd} 57.001u 0 57.5u 0 57.501u {vddd} 
-+ 58u {vddd} 58.001u 0 58.5u 0 58.501u {vddd} 59u {vddd} 59.001u 0 59.5u 0 59.501u {vddd} 
-+ 60u {vddd} 60.001u 0 60.5u 0 60.501u {vddd} 61u {vddd} 61.001u 0 61.5u 0 61.501u {vddd} 
-+ 62u {vddd} 62.001u 0 62.5u 0 62.501u {vddd} 63u {vddd} 63.001u 0 63.5u 0 63.501u {vddd} 
-+ 64u {vddd} 64.001u 0 64.5u 0 64.501u {vddd} 65u {vddd} 65.001u 0 65.5u 0 65.501u {vddd} 
-+ 66u {vddd} 66.001u 0 66.5u 0 66.501u {vddd} 67u {vddd} 67.001u 0 67.5u 0 67.501u {vddd} 
-+ 68u {vddd} 68.001u 0 68.5u 0 68.501u {vddd} 69u {vddd} 69.001u 0 69.5u 0 69.501u {vddd} 
-+ 70u {vddd} 70.001u 0 70.5u 0 70.501u {vddd} 71u {vddd} 71.001u 0 71.5u 0 71.501u {vddd} 
-+ 72u {vddd} 72.001u 0 72.5u 0 72.501u {vddd} 73u {vddd} 73.001u 0 73.5u 0 73.501u {vddd} 
-+ 74u {vddd} 74.001u 0 74.5u 0 74.501u {vddd} 75u {vddd} 75.001u 0 75.5u 0 75.501u {vddd} 
-+ 76u {vddd} 76.001u 0 76.5u 0 76.501u {vddd} 77u {vddd} 77.001u 0 77.5u 0 77.501u {vddd} 
-+ 78u {vddd} 78.001u 0 78.5u 0 78.501u {vddd} 79u {vddd} 79.001u 0 79.5u 0 79.501u {vddd} 
-+ 80u {vddd} 80.001u 0 80.5u 0 80.501u {vddd} 81u {vddd} 81.001u 0 81.5u 0 81.501u {vddd} 
-+ 82u {vddd} 82.001u 0 82.5u 0 82.501u {vddd} 83u {vddd} 83.001u 0 83.5u 0 83.501u {vddd} 
-+ 84u {vddd} 84.001u 0 84.5u 0 84.501u {vddd} 85u {vddd} 85.001u 0 85.5u 0 85.501u {vddd} 
-+ 86u {vddd} 86.001u 0 86.5u 0 86.501u {vddd} 87u {vddd} 87.001u 0 92u 0)
+vclk clk_s 0 pwl(0 0 0.5u 0 0.501u {vddd} 1u {vddd} 1.001u 0 1.5u 0 1.501u {vddd} 2u {vddd}
++ 2.001u 0 2.5u 0 2.501u {vddd} 3u {vddd} 3.001u 0 3.5u 0 3.501u {vddd} 4u {vddd} 4.001u 0
++ 4.5u 0 4.501u {vddd} 5u {vddd} 5.001u 0 5.5u 0 5.501u {vddd} 6u {vddd} 6.001u 0 6.5u 0
++ 6.501u {vddd} 7u {vddd} 7.001u 0 7.5u 0 7.501u {vddd} 8u {vddd} 8.001u 0 8.5u 0 8.501u {vddd}
++ 9u {vddd} 9.001u 0 9.5u 0 9.501u {vddd} 10u {vddd} 10.001u 0 10.5u 0 10.501u {vddd}
++ 11u {vddd} 11.001u 0 11.5u 0 11.501u {vddd} 12u {vddd} 12.001u 0 12.5u 0 12.501u {vddd}
++ 13u {vddd} 13.001u 0 13.5u 0 13.501u {vddd} 14u {vddd} 14.001u 0 14.5u 0 14.501u {vddd}
++ 15u {vddd} 15.001u 0 15.5u 0 15.501u {vddd} 16u {vddd} 16.001u 0 16.5u 0 16.501u {vddd}
++ 17u {vddd} 17.001u 0 17.5u 0 17.501u {vddd} 18u {vddd} 18.001u 0 18.5u 0 18.501u {vddd}
++ 19u {vddd} 19.001u 0 19.5u 0 19.501u {vddd} 20u {vddd} 20.001u 0 20.5u 0 20.501u {vddd}
++ 21u {vddd} 21.001u 0 21.5u 0 21.501u {vddd} 22u {vddd} 22.001u 0 22.5u 0 22.501u {vddd}
++ 23u {vddd} 23.001u 0 23.5u 0 23.501u {vddd} 24u {vddd} 24.001u 0 24.5u 0 24.501u {vddd}
++ 25u {vddd} 25.001u 0 25.5u 0 25.501u {vddd} 26u {vddd} 26.001u 0 26.5u 0 26.501u {vddd}
++ 27u {vddd} 27.001u 0 32u 0 32.001u {vddd} 32.5u {vddd} 32.501u 0 33u 0 33.001u {vddd}
++ 33.5u {vddd} 33.501u 0 38.5u 0 38.501u {vddd} 39u {vddd} 39.001u 0 39.5u 0 39.501u {vddd}
++ 40u {vddd} 40.001u 0 40.5u 0 40.501u {vddd} 41u {vddd} 41.001u 0 41.5u 0 41.501u {vddd}
++ 42u {vddd} 42.001u 0 42.5u 0 42.501u {vddd} 43u {vddd} 43.001u 0 43.5u 0 43.501u {vddd}
++ 44u {vddd} 44.001u 0 44.5u 0 44.501u {vddd} 45u {vddd} 45.001u 0 45.5u 0 45.501u {vddd}
++ 46u {vddd} 46.001u 0 46.5u 0 46.501u {vddd} 47u {vddd} 47.001u 0 47.5u 0 47.501u {vddd}
++ 48u {vddd} 48.001u 0 48.5u 0 48.501u {vddd} 49u {vddd} 49.001u 0 49.5u 0 49.501u {vddd}
++ 50u {vddd} 50.001u 0 50.5u 0 50.501u {vddd} 51u {vddd} 51.001u 0 51.5u 0 51.501u {vddd}
++ 52u {vddd} 52.001u 0 52.5u 0 52.501u {vddd} 53u {vddd} 53.001u 0 53.5u 0 53.501u {vddd}
++ 54u {vddd} 54.001u 0 54.5u 0 54.501u {vddd} 55u {vddd} 55.001u 0 55.5u 0 55.501u {vddd}
++ 56u {vddd} 56.001u 0 56.5u 0 56.501u {vddd} 57u {vddd} 57.001u 0 57.5u 0 57.501u {vddd}
++ 58u {vddd} 58.001u 0 58.5u 0 58.501u {vddd} 59u {vddd} 59.001u 0 59.5u 0 59.501u {vddd}
++ 60u {vddd} 60.001u 0 60.5u 0 60.501u {vddd} 61u {vddd} 61.001u 0 61.5u 0 61.501u {vddd}
++ 62u {vddd} 62.001u 0 62.5u 0 62.501u {vddd} 63u {vddd} 63.001u 0 63.5u 0 63.501u {vddd}
++ 64u {vddd} 64.001u 0 64.5u 0 64.501u {vddd} 65u {vddd} 65.001u 0 65.5u 0 65.501u {vddd}
++ 66u {vddd} 66.001u 0 66.5u 0 66.501u {vddd} 67u {vddd} 67.001u 0 67.5u 0 67.501u {vddd}
++ 68u {vddd} 68.001u 0 68.5u 0 68.501u {vddd} 69u {vddd} 69.001u 0 74u 0)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 38.2u 0 38.201u {vddd})
+vrst rst_s 0 pwl(0 0 20.2u 0 20.201u {vddd})
 rrst rst_s rst_n 100
-vstart start_s 0 pwl(0 0 39.7u 0 39.701u {vddd} 41.2u {vddd} 41.201u 0)
+vstart start_s 0 pwl(0 0 21.7u 0 21.701u {vddd} 23.2u {vddd} 23.201u 0)
 rstart start_s start 100
 
 xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vdda vddd 0 okera
 
-.tran 1n 92u 0 50n
+.tran 1n 74u 0 50n
 
 .control
 set num_threads=1
@@ -98,12 +89,12 @@ run
 let yd = v(xdut.xana.yp) - v(xdut.xana.yn)
 
 * step of each phase: the gap state just before its window against its final value
-meas tran y0_p1 find yd at=44.99u
-meas tran y1_p1 find yd at=49.99u
-meas tran y0_p3 find yd at=51.49u
-meas tran y1_p3 find yd at=56.49u
-meas tran y0_p2 find yd at=86.99u
-meas tran y1_p2 find yd at=91.99u
+meas tran y0_p1 find yd at=26.99u
+meas tran y1_p1 find yd at=31.99u
+meas tran y0_p3 find yd at=33.49u
+meas tran y1_p3 find yd at=38.49u
+meas tran y0_p2 find yd at=68.99u
+meas tran y1_p2 find yd at=73.99u
 let step_p1_mv = (y1_p1 - y0_p1)*1000
 let step_p3_mv = (y1_p3 - y0_p3)*1000
 let step_p2_mv = (y1_p2 - y0_p2)*1000

@@ -9,8 +9,8 @@
 *   ch1    12 %  63 %
 * meas/skew_post.tcl reads the 20 ns record and prints move_lsb, the largest change of a code;
 * meas/strobe_post.tcl prints each converter's decision checks and residue errors.
-* Stimulus as in conv: supplies ramp from 0 in 10 us through 1 Ohm with rst_n low until 40.2 us,
-* references through 10 Ohm, vcm 20 Ohm, inputs 1 kOhm; starts from 41.3 us, every 68 us.
+* Stimulus as in conv: supplies ramp from 0 in 10 us through 1 Ohm with rst_n low until 22.2 us,
+* references through 10 Ohm, vcm 20 Ohm, inputs 1 kOhm; starts from 23.3 us, every 68 us.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 
@@ -27,16 +27,16 @@ rrn vrefn_s vrefn 10
 ia_ref vdda a_iref 10u
 ib_ref vdda b_iref 10u
 
-vi0p i0p 0 pwl(0 0.900244140625 108.3u 0.900244140625 108.31u 0.84 176.3u 0.84 176.31u 1.09)
-vi0n i0n 0 pwl(0 0.899755859375 108.3u 0.899755859375 108.31u 0.96 176.3u 0.96 176.31u 0.71)
-vi1p i1p 0 pwl(0 0.71 108.3u 0.71 108.31u 0.965 176.3u 0.965 176.31u 0.900244140625)
-vi1n i1n 0 pwl(0 1.09 108.3u 1.09 108.31u 0.835 176.3u 0.835 176.31u 0.899755859375)
+vi0p i0p 0 pwl(0 0.900244140625 90.3u 0.900244140625 90.31u 0.84 158.3u 0.84 158.31u 1.09)
+vi0n i0n 0 pwl(0 0.899755859375 90.3u 0.899755859375 90.31u 0.96 158.3u 0.96 158.31u 0.71)
+vi1p i1p 0 pwl(0 0.71 90.3u 0.71 90.31u 0.965 158.3u 0.965 158.31u 0.900244140625)
+vi1n i1n 0 pwl(0 1.09 90.3u 1.09 90.31u 0.835 158.3u 0.835 158.31u 0.899755859375)
 
 vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 40.2u 0 40.201u {vddd})
+vrst rst_s 0 pwl(0 0 22.2u 0 22.201u {vddd})
 rrst rst_s rst_n 100
-vstart start_s 0 pulse(0 {vddd} 41.3u 1n 1n 2u 68u 3)
+vstart start_s 0 pulse(0 {vddd} 23.3u 1n 1n 2u 68u 3)
 rstart start_s start 100
 
 * converter A
@@ -76,7 +76,7 @@ xsk1 b_bp b_ap sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk2 b_dn b_cn sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk3 b_ep b_fp sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 
-.tran 20n 211u 0 200n
+.tran 20n 193u 0 200n
 
 .control
 set num_threads=1

@@ -6,7 +6,6 @@
 * the ramp until the output common mode stays within 10 mV of vcm), cm_static_mv (its mean
 * over the last four CMFB periods) and vcmfb_vbn_mv (vcmfb minus vbn over the same span, the
 * part of the error that the OTA's sinks ask for against the bias copy).
-.param vdd=1.8 vddd=1.8
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 

@@ -6,13 +6,13 @@
 * every residue stays within +-0.45 V. The comparators still run, loaded as in the converter.
 *   ch0  d = +1 +1  0  0  0 -1 +1  0 -1, then the sign
 *   ch1  d =  0 -1 -1  0 -1 -1  0 +1 -1, then the sign
-* Each decision is applied 1 us before its strobe and registered at the falling edge after it.
+* Each decision is set 2 us before its strobe and registered at the falling edge after it.
 * meas/strobe_post.tcl fits the 18 cycle errors to e = c0 + c1 Y + c2 d and prints ref_err_mv
 * (c2), gain_err_pct (c1), offset_err_mv (c0) and cycle_err_mv (the largest |e|). The strobe
 * table also holds Y at the end of P2 and of P3 (y_p2, y_p3) of each cycle.
 * Stimulus as in conv: supplies ramp from 0 in 10 us with rst_n low, references through 10 Ohm,
-* vcm through 20 Ohm, inputs through 1 kOhm; rst_n rises at 40.2 us, start at 41.3 us, so R_0
-* of ch0 is 43.5 us and its strobes fall at 43.5 + 3k us.
+* vcm through 20 Ohm, inputs through 1 kOhm; rst_n rises at 22.2 us, start at 23.3 us, so ch0
+* strobes rise at 29.5 + 3k us.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 
@@ -42,18 +42,18 @@ ri1n i1n in1n 1k
 * ---------------------------------------------------------------- clock, control, decisions
 vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 499n 1u)
 rclk clk_s clk 100
-vrst rst_s 0 pwl(0 0 40.2u 0 40.201u {vddd})
+vrst rst_s 0 pwl(0 0 22.2u 0 22.201u {vddd})
 rrst rst_s rst_n 100
-vstart start_s 0 pwl(0 0 41.3u 0 41.301u {vddd} 43.3u {vddd} 43.301u 0)
+vstart start_s 0 pwl(0 0 23.3u 0 23.301u {vddd} 25.3u {vddd} 25.301u 0)
 rstart start_s start 100
-vhi hi_s 0 pwl(0 0 45.500u 0 45.501u {vddd} 51.500u {vddd} 51.501u 0 63.500u 0 63.501u {vddd}
-+ 66.500u {vddd} 66.501u 0 72.500u 0 72.501u {vddd} 77.500u {vddd} 77.501u 0 98.500u 0
-+ 98.501u {vddd} 101.500u {vddd} 101.501u 0)
+vhi hi_s 0 pwl(0 0 27.5u 0 27.501u {vddd} 33.5u {vddd} 33.501u 0 45.5u 0 45.501u {vddd}
++ 48.5u {vddd} 48.501u 0 54.5u 0 54.501u {vddd} 59.5u {vddd} 59.501u 0 80.5u 0
++ 80.501u {vddd} 83.5u {vddd} 83.501u 0)
 rhi hi_s set_hi 100
-vlo lo_s 0 pwl(0 0 45.500u 0 45.501u {vddd} 60.500u {vddd} 60.501u 0 63.500u 0 63.501u {vddd}
-+ 69.500u {vddd} 69.501u 0 72.500u 0 72.501u {vddd} 80.500u {vddd} 80.501u 0 86.500u 0
-+ 86.501u {vddd} 89.500u {vddd} 89.501u 0 95.500u 0 95.501u {vddd} 101.500u {vddd} 101.501u 0
-+ 104.500u 0 104.501u {vddd})
+vlo lo_s 0 pwl(0 0 27.5u 0 27.501u {vddd} 42.5u {vddd} 42.501u 0 45.5u 0 45.501u {vddd}
++ 51.5u {vddd} 51.501u 0 54.5u 0 54.501u {vddd} 62.5u {vddd} 62.501u 0 68.5u 0
++ 68.501u {vddd} 71.5u {vddd} 71.501u 0 77.5u 0 77.501u {vddd} 83.5u {vddd} 83.501u 0
++ 86.5u 0 86.501u {vddd})
 rlo lo_s set_lo 100
 
 * ---------------------------------------------------------------- converter, decisions from the bench
@@ -66,7 +66,7 @@ xana in0p in0n in1p in1n vrefp vrefn vcm iref
 + sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_xx sw_cmpclk cmp_hi cmp_lo
 + ap an bp bn cp cn dp dn ep en fp fn vdda 0 okera_ana
 
-.tran 20n 109u 0 200n
+.tran 20n 91u 0 200n
 
 .control
 set num_threads=1
