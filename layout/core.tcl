@@ -78,6 +78,22 @@ proc via1v {x y} {
     paint m2
 }
 
+# Via1 and via2 on a gate pad with their wider enclosures sideways, clear of
+# the drain and source pads of a 0.42 um finger below
+proc gatevia {x y} {
+    setbox [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint via1
+    setbox [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    paint m1
+    paint m2
+    setbox [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint via2
+    setbox [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    paint m2
+    setbox [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    paint m3
+}
+
 proc tag {name layer x y} {
     setbox [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name FreeSans 0.5 0 0 0 c $layer
@@ -104,13 +120,27 @@ proc magrects {file layer} {
 # in metal1 on top and bottom (the sides are li). Records in D(inst,...) (global um):
 #   x y, bbox, stripes {x y1 y2} left to right (even index = drain), top and
 #   bottom gate pads, ring bars. w is the finger width, as the generator takes it.
-proc mos {inst model w l nf x y} {
-    global D out root
+proc moscell {model w l nf} {
+    global out root
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model \
         w $w l $l nf $nf guard 1 topc 1 botc 1 viagb 100 viagt 100]
     cd $out
     writeall force $cell
     cd $root
+    return $cell
+}
+
+# Width in um of a kit transistor as mos draws it
+proc moswidth {model w l nf} {
+    global out
+    set f [open $out/[moscell $model $w $l $nf].mag]; set text [read $f]; close $f
+    regexp {FIXED_BBOX (\S+) \S+ (\S+)} $text -> a c
+    return [expr {($c - $a) * 0.005}]
+}
+
+proc mos {inst model w l nf x y} {
+    global D out root
+    set cell [moscell $model $w $l $nf]
     set mag $out/$cell.mag
     set x [g $x]
     set y [g $y]
@@ -524,160 +554,353 @@ proc ota {xa xb} {
 }
 
 # ---------------------------------------------------------------- CMFB
-# Switched-capacitor CMFB, drawn apart so that it can be redrawn alone. Its
-# transistors and then its four MIMs stand in one row under a channel of
-# metal4 buses, one per net; every terminal rises in metal3 to its bus.
-# The buses yp, yn, vcmfb and vbn run on west to the OTA's nodes (xyp, xyn,
-# xcf, xbn); vss and vdda join the OTA's rails.
-set cmfb_bus {cm1 cm1b cm2 cm2b yp yn vcmfb vcm vbn sbp stp sbn stn}
+# Switched-capacitor CMFB, drawn apart so that it can be redrawn alone. The
+# phase drivers stand in a row at the bottom under a channel of their own, the
+# switches in a second row above it under the main channel, and the MIMs over
+# that. Buses are metal4 and every terminal rises to its bus in metal3.
+# Neighbours share the riser of a common drain or source, and a side on vss or
+# vdda is tied to the device's own ring. The nets that both channels carry are
+# joined in metal3 at the west end, clear of the rows. yp, yn, vcmfb and vbn
+# run on west to the OTA's nodes.
 
-# device: {name model w l {drain source gate}}, a source of vss or vdda is the ring
-set cmfb_n {
-    {MNI1  nfet_01v8     0.5 0.15 {cm1b vss  cm1}}
-    {MNI2  nfet_01v8     0.5 0.15 {cm2b vss  cm2}}
-    {MS1Np nfet_01v8_lvt 1   0.15 {sbp  vcm   cm1}}
-    {MS2Np nfet_01v8     1   0.15 {stp  vbn   cm1}}
-    {MS3Np nfet_01v8_lvt 1   0.15 {sbp  yp    cm2}}
-    {MS4Np nfet_01v8     1   0.15 {stp  vcmfb cm2}}
-    {MS1Nn nfet_01v8_lvt 1   0.15 {sbn  vcm   cm1}}
-    {MS2Nn nfet_01v8     1   0.15 {stn  vbn   cm1}}
-    {MS3Nn nfet_01v8_lvt 1   0.15 {sbn  yn    cm2}}
-    {MS4Nn nfet_01v8     1   0.15 {stn  vcmfb cm2}}
+# Rows, west to east: a device, the net of a riser between two devices, or -
+# where two rings stand side by side
+set cmfb_drivers {
+    MNB1 cm1b MPB1 - MPD1 cm1d MND1 - MNE1 cm1db MPE1 -
+    MPE2 cm2db MNE2 - MND2 cm2d MPD2 - MPB2 cm2b MNB2
 }
-set cmfb_p {
-    {MPI1  pfet_01v8     1   0.15 {cm1b vdda cm1}}
-    {MPI2  pfet_01v8     1   0.15 {cm2b vdda cm2}}
-    {MS1Pp pfet_01v8_lvt 2   0.35 {vcm  sbp  cm1b}}
-    {MS3Pp pfet_01v8_lvt 2   0.35 {yp   sbp  cm2b}}
-    {MS1Pn pfet_01v8_lvt 2   0.35 {vcm  sbn  cm1b}}
-    {MS3Pn pfet_01v8_lvt 2   0.35 {yn   sbn  cm2b}}
-}
-# MIM: {name top bottom}, 6.2 x 6.2 um
-set cmfb_c {
-    {CCp vcmfb yp}
-    {CSp stp   sbp}
-    {CCn vcmfb yn}
-    {CSn stn   sbn}
+set cmfb_switches {
+    yp MS3Pp sbp MS1Pp vcm MS1Np sbp MS3Np yp MD4Np vcmfb MS4Np stp MS2Np vbn
+    MS2Nn stn MS4Nn vcmfb MD4Nn yn MS3Nn sbn MS1Nn vcm MS1Pn sbn MS3Pn yn
 }
 
-proc cmfb {x0 ybus xyp xyn xcf xbn yrail yvdda} {
-    global D out root cmfb_bus cmfb_n cmfb_p cmfb_c
-    set k 0
-    foreach n $cmfb_bus {
-        set bus($n) [expr {$ybus + 1.0 * $k}]
-        incr k
-    }
-    set yrow [expr {$ybus - 5.0}]
+# device: model w l, nets of the west and east stripes, gate
+array set cmfb_dev {
+    MNB1  {nfet_01v8     0.5  0.15 vss   cm1b  cm1}
+    MPB1  {pfet_01v8     1    0.15 cm1b  vdda  cm1}
+    MPD1  {pfet_01v8     0.42 2    vdda  cm1d  cm1b}
+    MND1  {nfet_01v8     0.42 2    cm1d  vss   cm1b}
+    MNE1  {nfet_01v8     0.5  0.15 vss   cm1db cm1d}
+    MPE1  {pfet_01v8     1    0.15 cm1db vdda  cm1d}
+    MPE2  {pfet_01v8     1    0.15 vdda  cm2db cm2d}
+    MNE2  {nfet_01v8     0.5  0.15 cm2db vss   cm2d}
+    MND2  {nfet_01v8     0.42 2    vss   cm2d  cm2b}
+    MPD2  {pfet_01v8     0.42 2    cm2d  vdda  cm2b}
+    MPB2  {pfet_01v8     1    0.15 vdda  cm2b  cm2}
+    MNB2  {nfet_01v8     0.5  0.15 cm2b  vss   cm2}
+    MS3Pp {pfet_01v8_lvt 2    0.35 yp    sbp   cm2db}
+    MS1Pp {pfet_01v8_lvt 2    0.35 sbp   vcm   cm1db}
+    MS1Np {nfet_01v8_lvt 1    0.15 vcm   sbp   cm1d}
+    MS3Np {nfet_01v8_lvt 1    0.15 sbp   yp    cm2d}
+    MD4Np {nfet_01v8     0.42 0.15 vcmfb vcmfb cm2b}
+    MS4Np {nfet_01v8     0.84 0.15 vcmfb stp   cm2}
+    MS2Np {nfet_01v8     0.84 0.15 stp   vbn   cm1}
+    MS2Nn {nfet_01v8     0.84 0.15 vbn   stn   cm1}
+    MS4Nn {nfet_01v8     0.84 0.15 stn   vcmfb cm2}
+    MD4Nn {nfet_01v8     0.42 0.15 vcmfb vcmfb cm2b}
+    MS3Nn {nfet_01v8_lvt 1    0.15 yn    sbn   cm2d}
+    MS1Nn {nfet_01v8_lvt 1    0.15 sbn   vcm   cm1d}
+    MS1Pn {pfet_01v8_lvt 2    0.35 vcm   sbn   cm1db}
+    MS3Pn {pfet_01v8_lvt 2    0.35 sbn   yn    cm2db}
+}
 
-    # a switch: drain west, source east, gate up to the buses. The PMOS follow
-    # the NMOS in the same row, so that no riser crosses another.
-    set x [expr {$x0 + 1.8}]
-    foreach dev [concat $cmfb_n $cmfb_p] {
-        lassign $dev name model w l nets
-        lassign $nets nd ns ng
-        mos $name $model $w $l 1 $x $yrow
-        set xd [sx $name 0]
-        set xs [sx $name 1]
-        via1v $xd $yrow
-        via1v $xs $yrow
-        set xo [expr {$D($name,ringl) - 0.6}]
-        wire m2 0.26 $xd $yrow $xo $yrow
-        via via2 $xo $yrow
-        wire m3 0.4 $xo $yrow $xo $bus($nd)
-        via via3 $xo $bus($nd)
-        if {$ns eq "vss" || $ns eq "vdda"} {
-            set xo $D($name,ringr)
-            wire m2 0.26 $xs $yrow $xo $yrow
-            via mcon $xo $yrow
-            via via1 $xo $yrow
+# Buses, bottom to top. In the main channel the gate, vcm and vbn buses lie
+# under those of the plate nets, so that a plate's riser can come down to its
+# bus over a switch whose own riser ends lower. vcmfb runs between yp and yn,
+# so that on its way to the OTA it couples to both alike.
+set cmfb_low  {cm1 cm1b cm1d cm1db cm2 cm2b cm2d cm2db}
+set cmfb_high {cm1 cm2 cm2b cm1d cm1db cm2d cm2db vcm vbn stp stn yp vcmfb yn}
+
+# A row of devices centred at height y, from x on, tied to the vss rail at yss
+# and the vdda rail at ydd. Returns the risers as {net x y}, y being where each
+# starts: the strap for a drain or source, the top pad for a gate.
+proc cmfbrow {tokens x y yss ydd} {
+    global D cmfb_dev
+
+    # place: a riser stands 0.8 um clear of the rings beside it
+    set risers {}
+    set prev ""
+    set i 0
+    foreach t $tokens {
+        if {$t eq "-"} {
+            set x [expr {$x + 0.6}]
+        } elseif {[info exists cmfb_dev($t)]} {
+            lassign $cmfb_dev($t) model w l
+            if {$prev ne "" && $prev ne "-"} { set x [expr {$x + 0.8}] }
+            set width [moswidth $model $w $l 1]
+            mos $t $model $w $l 1 [expr {$x + $width / 2.0}] $y
+            set x [expr {$x + $width}]
         } else {
-            set xo [expr {$D($name,ringr) + 0.6}]
-            wire m2 0.26 $xs $yrow $xo $yrow
-            via via2 $xo $yrow
-            wire m3 0.4 $xo $yrow $xo $bus($ns)
-            via via3 $xo $bus($ns)
+            if {$prev ne ""} { set x [expr {$x + 0.8}] }
+            via via2 $x $y
+            lappend risers [list $t $x $y]
+            set tx($i) $x
         }
-        set yg [gatebar $name t]
-        # the unused gate pad alone is under metal1's minimum area
-        lassign [lindex $D($name,gbot) 0] - y1 - y2
-        rect m1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
-        via via1 $x $yg
-        via via2 $x $yg
-        wire m3 0.4 $x $yg $x $bus($ng)
-        via via3 $x $bus($ng)
-        # ring down to its rail
-        rect m1 [expr {$x - 0.3}] $yrail [expr {$x + 0.3}] $D($name,ringb)
-        if {$name eq [lindex $cmfb_n end 0]} { set xn $x }
-        if {$name eq [lindex $cmfb_p 0 0]}   { set xp $x }
-        set xl $x
-        set x [expr {$x + 4.0}]
+        set prev $t
+        incr i
     }
 
-    # rails: vss on from the OTA's, vdda under the PMOS, rising in metal3
-    # past the buses and in metal4 to the OTA's vdda rail at yvdda
-    wire m1 0.6 [expr {$x0 - 4.0}] $yrail [expr {$xn + 1.6}] $yrail
-    set xv [expr {$xl + 2.4}]
-    wire m1 0.6 [expr {$xp - 1.6}] $yrail $xv $yrail
-    stack $xv $yrail 1 3
-    set ytop [expr {$bus(stn) + 2.0}]
-    wire m3 0.4 $xv $yrail $xv $ytop
-    via via3 $xv $ytop
-    wire m4 1.0 $xv $ytop $xv $yvdda
-    set D(cmfb,xv) $xv
-    set xcap [expr {$xl + 8.0}]
+    # straps: a stripe goes to the riser of its net beside it, or across the
+    # device to the other one (MD4, both stripes on vcmfb), or to its ring
+    set n [llength $tokens]
+    for {set i 0} {$i < $n} {incr i} {
+        set name [lindex $tokens $i]
+        if {![info exists cmfb_dev($name)]} continue
+        lassign $cmfb_dev($name) model w l west east gate
+        set beside {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {[info exists tx($j)]} {
+                lappend beside [list [lindex $tokens $j] $tx($j)]
+            } else {
+                lappend beside {}
+            }
+        }
+        foreach net [list $west $east] s {0 1} {
+            set xs [sx $name $s]
+            via1v $xs $y
+            if {$net eq "vss" || $net eq "vdda"} {
+                set xo [expr {$s == 0 ? $D($name,ringl) : $D($name,ringr)}]
+                wire m2 0.26 $xs $y $xo $y
+                via mcon $xo $y
+                via via1 $xo $y
+                continue
+            }
+            set xo ""
+            set order [expr {$s == 0 ? [list 0 1] : [list 1 0]}]
+            foreach k $order {
+                if {[lindex $beside $k 0] eq $net} { set xo [lindex $beside $k 1]; break }
+            }
+            if {$xo eq ""} { error "cmfb: no riser of $net beside $name" }
+            wire m2 0.26 $xs $y $xo $y
+        }
 
-    # MIMs in the bottom row: bottom plate by a metal3 stub off the plate's top
-    # edge, top plate by metal4 out above the plate and a via3 1.8 um clear of capm
+        # gate from the top pad; the unused bottom pad alone is under metal1's
+        # minimum area
+        set xc $D($name,x)
+        set yg [gatebar $name t]
+        lassign [lindex $D($name,gbot) 0] - y1 - y2
+        rect m1 [expr {$xc - 0.2}] $y1 [expr {$xc + 0.2}] $y2
+        gatevia $xc $yg
+        lappend risers [list $gate $xc $yg]
+
+        # ring to its rail
+        if {[string match p* $model]} {
+            rect m1 [expr {$xc - 0.3}] $D($name,ringt) [expr {$xc + 0.3}] $ydd
+        } else {
+            rect m1 [expr {$xc - 0.3}] $yss [expr {$xc + 0.3}] $D($name,ringb)
+        }
+    }
+
+    # one well under two PMOS side by side
+    set devs {}
+    foreach t $tokens { if {[info exists cmfb_dev($t)]} { lappend devs $t } }
+    foreach a [lrange $devs 0 end-1] b [lrange $devs 1 end] {
+        if {[string match p* [lindex $cmfb_dev($a) 0]] && [string match p* [lindex $cmfb_dev($b) 0]]} {
+            lassign $D($a,bbox) x1 ya1 - ya2
+            lassign $D($b,bbox) - yb1 x2 yb2
+            rect nwell [expr {$x1 - 0.265}] [expr {min($ya1,$yb1) - 0.265}] \
+                       [expr {$x2 + 0.265}] [expr {max($ya2,$yb2) + 0.265}]
+        }
+    }
+    set D(row,x1) [lindex $D([lindex $devs 0],bbox) 0]
+    set D(row,x2) [lindex $D([lindex $devs end],bbox) 2]
+    return $risers
+}
+
+# metal3 from y1 up or down to a bus at y2
+proc tobus {x y1 y2} {
+    wire m3 0.4 $x $y1 $x $y2
+    via via3 $x $y2
+}
+
+# The MIMs, one row of six columns symmetric about xa: CS of each side as a
+# 2 x 2 block outside, CCp and CCn in the middle, all 1.6 um apart. Units are
+# turned so that the via3 strip of the bottom plate lies on the block's outer
+# edge (below the lower row, above the upper one), which leaves the gaps
+# between columns free for metal4. The bottom plates of a block are joined in
+# metal3 across its gaps, the top plates in metal4 over them; a top plate
+# leaves by metal4 down the middle gap to a via3 clear of the plates. Returns
+# {net x y} for each top plate's via3, and {net x1 x2 y} for each bottom plate,
+# the span and lower edge of its metal3.
+proc cmfbcaps {xa yc} {
+    global out root
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 6.2 l 6.2]
     cd $out
     writeall force $cell
     cd $root
     set mag $out/$cell.mag
-    set cx1 1e9; set cy2 -1e9; set cx2 -1e9
+    # capm and metal3 of the unit as generated, bottom plate strip on the right
+    set cx1 1e9; set cy1 1e9; set cx2 -1e9; set cy2 -1e9
     foreach r [magrects $mag mimcap] {
-        set cx1 [expr {min($cx1,[lindex $r 0])}]
-        set cx2 [expr {max($cx2,[lindex $r 2])}]
-        set cy2 [expr {max($cy2,[lindex $r 3])}]
+        lassign $r a b d e
+        set cx1 [expr {min($cx1,$a)}]; set cy1 [expr {min($cy1,$b)}]
+        set cx2 [expr {max($cx2,$d)}]; set cy2 [expr {max($cy2,$e)}]
     }
-    set yc [expr {$yrail + 2.3}]
-    set x [expr {$xcap - $cx1}]
-    foreach cap $cmfb_c {
-        lassign $cap name nt nb
-        setbox $x $yc $x $yc
-        getcell $cell child 0 0
+    set mx2 -1e9
+    foreach r [magrects $mag metal3] { set mx2 [expr {max($mx2,[lindex $r 2])}] }
+    set c [expr {$cx2 - $cx1}]
+    set strip [expr {$mx2 - $cx2}]
+    set pitch [expr {$c + 1.6}]
+    set yb [expr {$yc - $strip}]
+    set yt [expr {$yc + $pitch + $c + $strip}]
+
+    # units: {name column row}, columns 0..5 west to east, row 0 the lower
+    set units {
+        {CSp1 0 1} {CSp2 1 1} {CSp3 0 0} {CSp4 1 0} {CCp 2 0}
+        {CCn 3 0} {CSn4 4 0} {CSn3 5 0} {CSn2 4 1} {CSn1 5 1}
+    }
+    foreach u $units {
+        lassign $u name i j
+        set lx [expr {$xa + ($i - 3) * $pitch + 0.8}]
+        set ly [expr {$yc + $j * $pitch}]
+        if {$j == 0} {
+            setbox [expr {$lx - $cy1}] [expr {$ly + $cx2}] [expr {$lx - $cy1}] [expr {$ly + $cx2}]
+            getcell $cell 90 child 0 0
+        } else {
+            setbox [expr {$lx + $cy2}] [expr {$ly - $cx1}] [expr {$lx + $cy2}] [expr {$ly - $cx1}]
+            getcell $cell 270 child 0 0
+        }
         identify $name
-        set mid [expr {$x + ($cx1 + $cx2) / 2.0}]
-        set ytop [expr {$yc + $cy2}]
-        set xt [expr {$mid - 1.5}]
-        wire m4 0.6 $xt [expr {$ytop - 0.6}] $xt [expr {$ytop + 1.8}]
-        via via3 $xt [expr {$ytop + 1.8}]
-        wire m3 0.4 $xt [expr {$ytop + 1.8}] $xt $bus($nt)
-        via via3 $xt $bus($nt)
-        set xb [expr {$mid + 1.5}]
-        wire m3 0.5 $xb [expr {$ytop + 0.1}] $xb $bus($nb)
-        via via3 $xb $bus($nb)
-        set x [expr {$x + 10.0}]
     }
 
-    # buses, with the OTA's nodes joined on the west
-    set xe [expr {$x - 10.0 + $cx2 + 1.0}]
-    foreach n $cmfb_bus {
-        set xw [expr {$x0 - 1.0}]
-        switch $n {
-            yp    { set xw $xyp }
-            yn    { set xw $xyn }
-            vcmfb { set xw $xcf }
-            vbn   { set xw $xbn }
-        }
-        wire m4 0.5 $xw $bus($n) $xe $bus($n)
-        set D(bus,$n) $bus($n)
+    # CS blocks: plates joined, top plate down the middle gap
+    set r {}
+    set yv [expr {$yb - 0.65}]
+    foreach {i sb st} {0 sbp stp 4 sbn stn} {
+        set x0 [expr {$xa + ($i - 3) * $pitch + 0.8}]
+        set x1 [expr {$x0 + $pitch}]
+        rect m3 [expr {$x0 + $c + 0.1}] $yb [expr {$x1 - 0.1}] $yt
+        rect m3 [expr {$x0 - 0.2}] [expr {$yc + $c + 0.1}] [expr {$x1 + $c + 0.2}] [expr {$yc + $pitch - 0.1}]
+        rect m4 [expr {$x0 + 0.2}] [expr {$yc + 0.2}] [expr {$x1 + $c - 0.2}] [expr {$yc + $pitch + $c - 0.2}]
+        set xm [expr {$x1 - 0.8}]
+        wire m4 0.5 $xm [expr {$yc + 0.5}] $xm $yv
+        via via3 $xm $yv
+        lappend r [list $st $xm $yv] [list $sb [expr {$x0 - 0.2}] [expr {$x1 + $c + 0.2}] $yb]
     }
-    set D(cmfb,x0) $x0
+
+    # CC: top plates joined across the middle gap, down it to vcmfb
+    rect m4 [expr {$xa - 1.0}] [expr {$yc + 0.2}] [expr {$xa + 1.0}] [expr {$yc + $c - 0.2}]
+    wire m4 0.5 $xa [expr {$yc + 0.5}] $xa $yv
+    via via3 $xa $yv
+    lappend r [list vcmfb $xa $yv]
+    lappend r [list yp [expr {$xa - 0.8 - $c - 0.2}] [expr {$xa - 0.6}] $yb]
+    lappend r [list yn [expr {$xa + 0.6}] [expr {$xa + 0.8 + $c + 0.2}] $yb]
+    return $r
+}
+
+proc cmfb {x0 yrail xyp xyn xcf xbn yvdda} {
+    global D cmfb_drivers cmfb_switches cmfb_low cmfb_high
+
+    # heights: driver row, its vdda rail and channel, switch row with its
+    # rails, the main channel, MIMs
+    set y1   [expr {$yrail + 2.0}]
+    set vdd1 [expr {$y1 + 1.7}]
+    set k 0
+    foreach n $cmfb_low  { set low($n)  [expr {$y1 + 1.9 + 0.8 * $k}]; incr k }
+    set y2   [expr {$low([lindex $cmfb_low end]) + 1.0}]
+    set vss2 [expr {$y2 - 2.6}]
+    set vdd2 [expr {$y2 + 2.0}]
+    set k 0
+    foreach n $cmfb_high { set high($n) [expr {$y2 + 2.2 + 0.8 * $k}]; incr k }
+    set yc   [expr {$high([lindex $cmfb_high end]) + 3.2}]
+
+    # west end: vdda's drop at x0, then one joiner a net; the rows start past them
+    set joined {cm1 cm2 cm2b cm1d cm1db cm2d cm2db}
+    set xr [expr {$x0 + 1.0 + 0.8 * [llength $joined] + 0.6}]
+
+    # rows, and their risers to the channels
+    foreach r [cmfbrow $cmfb_drivers $xr $y1 $yrail $vdd1] {
+        lassign $r n x y
+        tobus $x $y $low($n)
+        lappend wl($n) $x
+    }
+    set x1end $D(row,x2)
+    set xa ""
+    foreach r [cmfbrow $cmfb_switches $xr $y2 $vss2 $vdd2] {
+        lassign $r n x y
+        if {$n eq "vbn"} { set xa $x }
+        if {$n eq "sbp" || $n eq "sbn"} { lappend sb($n) $x; continue }
+        tobus $x $y $high($n)
+        lappend wh($n) $x
+    }
+    set x2beg $D(row,x1)
+    set x2end $D(row,x2)
+
+    # MIMs over the switches. The CS bottom plates meet the switches' sb
+    # risers; the CC bottom plates come down over MS4, whose gate riser ends
+    # lower.
+    foreach r [cmfbcaps $xa $yc] {
+        lassign $r n xl xh yb
+        switch $n {
+            sbp - sbn {
+                foreach x $sb($n) {
+                    if {$x < $xl || $x > $xh} { error "cmfb: $n riser at $x is not under its plate" }
+                    wire m3 0.4 $x $y2 $x [expr {$yb + 0.06}]
+                }
+            }
+            yp - yn {
+                set x $D([expr {$n eq "yp" ? "MS4Np" : "MS4Nn"}],x)
+                if {$x < $xl || $x > $xh} { error "cmfb: $n riser at $x is not under its plate" }
+                tobus $x [expr {$yb + 0.06}] $high($n)
+                lappend wh($n) $x
+            }
+            default {
+                lassign $r n x y
+                tobus $x $y $high($n)
+                lappend wh($n) $x
+            }
+        }
+    }
+
+    # joiners, and the buses' west ends: pins, or the OTA's nodes
+    set k 0
+    foreach n $joined {
+        set x [expr {$x0 + 1.0 + 0.8 * $k}]
+        via via3 $x $low($n)
+        tobus $x $low($n) $high($n)
+        lappend wl($n) $x
+        lappend wh($n) $x
+        incr k
+    }
+    lappend wh(vcm) [expr {$x0 + 0.5}]
+    lappend wh(yp) $xyp
+    lappend wh(yn) $xyn
+    lappend wh(vcmfb) $xcf
+    lappend wh(vbn) $xbn
+    foreach n $cmfb_low {
+        wire m4 0.5 [tcl::mathfunc::min {*}$wl($n)] $low($n) [tcl::mathfunc::max {*}$wl($n)] $low($n)
+    }
+    foreach n $cmfb_high {
+        wire m4 0.5 [tcl::mathfunc::min {*}$wh($n)] $high($n) [tcl::mathfunc::max {*}$wh($n)] $high($n)
+    }
+
+    # rails: vss on from the OTA's, the switch row's vss down to it in metal2
+    # past the rows' east end, vdda down from the OTA's rail at x0 in metal3
+    set xe [expr {max($x1end, $x2end) + 1.2}]
+    wire m1 0.6 [expr {$x0 - 2.7}] $yrail $xe $yrail
+    wire m1 0.6 $x2beg $vss2 $xe $vss2
+    stack $xe $yrail 1 2
+    stack $xe $vss2 1 2
+    wire m2 0.4 $xe $yrail $xe $vss2
+    wire m1 0.6 $x0 $vdd1 $x1end $vdd1
+    wire m1 0.6 $x0 $vdd2 $x2end $vdd2
+    stack $x0 $vdd1 1 3
+    stack $x0 $vdd2 1 3
+    wire m3 0.4 $x0 $vdd1 $x0 $yvdda
+    via via3 $x0 $yvdda
+
+    foreach n {yp yn vcmfb vbn vcm} { set D(bus,$n) $high($n) }
+    foreach n {cm1 cm2} {
+        set D(bus,$n) $low($n)
+        set D(pin,$n) [tcl::mathfunc::min {*}$wl($n)]
+    }
+    set D(pin,vcm) [expr {$x0 + 0.5}]
+    set D(cmfb,xv) $x0
 }
 
 # ---------------------------------------------------------------- core
 ota 0 42
-cmfb 60 9.0 $D(yp,x) $D(yn,x) 0 $D(vbn,x) [expr {$D(vss,y) - 0.2}] $D(vdda,y)
+cmfb [expr {$D(vbn,x) + 0.9}] [expr {$D(vss,y) - 0.2}] $D(yp,x) $D(yn,x) 0 $D(vbn,x) $D(vdda,y)
 wire m4 1.0 [expr {$D(M0,ringr) - 2.0}] $D(vdda,y) [expr {$D(cmfb,xv) + 0.5}] $D(vdda,y)
 
 # OTA nodes to the CMFB's buses
@@ -712,9 +935,9 @@ pin vbp  m2 0 $D(vbp,y)
 pin vbpc m2 0 $D(vbpc,y)
 pin vbnc m2 0 $D(vbnc,y)
 pin vbn  m4 $D(vbn,x) $D(bus,vbn)
-pin cm1  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,cm1)
-pin cm2  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,cm2)
-pin vcm  m4 [expr {$D(cmfb,x0) - 0.5}] $D(bus,vcm)
+pin cm1  m4 $D(pin,cm1) $D(bus,cm1)
+pin cm2  m4 $D(pin,cm2) $D(bus,cm2)
+pin vcm  m4 $D(pin,vcm) $D(bus,vcm)
 pin vdda m4 20 $D(vdda,y)
 pin vss  m1 -10 $ys
 

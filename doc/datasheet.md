@@ -101,8 +101,15 @@ one unit in each row, its p and n units side by side, and the column centroid in
 ring of 24 dummy units, both plates on vss, surrounds it. Top plates leave in metal4 and bottom
 plates in metal3, on tracks between the rows, to one trunk per plate at the array's sides, p
 side left and n side right. In the OTA the matched pairs stand side by side (M3|M4, M5|M6,
-M7|M8, M9|M10) and the input pair is a cross-coupled quad of two-finger halves. The CMFB is a
-separate procedure of the script, with its switches in one row under a channel of buses.
+M7|M8, M9|M10) and the input pair is a cross-coupled quad of two-finger halves.
+
+The CMFB is a separate procedure of the script and lies east of the OTA, inside the array's
+width. Its phase drivers stand in a row at the bottom under a channel of their own. The
+switches stand in a second row under the main channel, mirrored about the vbn riser between
+MS2p and MS2n. The ten MIM units (6.2 µm) form one row over the switches: each side's CS is a
+2 × 2 block of mirror-image units on its own side, and CCp and CCn stand side by side in the
+middle. The switches' sb risers end on the CS bottom plates. vcmfb runs to the OTA between yp
+and yn, so that it couples to both alike.
 
 ![core layout](plots/core_layout.png)
 
@@ -112,9 +119,9 @@ doc/plots/core_layout.py).
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
-| LVS, Magic extraction against build/xschem/core.spice | 57 devices and 25 ports match |
-| area (bounding box) | 39 890 µm², 205.7 × 194.0 µm |
-| extracted wiring capacitance | 1474 fF |
+| LVS, Magic extraction against build/xschem/core.spice | 73 devices and 25 ports match |
+| area (bounding box) | 29 620 µm², 152.7 × 194.0 µm |
+| extracted wiring capacitance | 1459 fF |
 | planted layout fault (dummy rows' vss band onto the ap and an trunks) | caught by LVS |
 
 The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
@@ -122,12 +129,13 @@ clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| core_gain, extracted (dB) | 72.7 | 72.7 | 72.4 | ≥ 66 |
+| core_gain, extracted (dB) | 67.7 | 67.5 | 67.7 | ≥ 66 |
 
-The same bench gives 74.0 dB on the schematic at tt, against 79.3 dB from ota_ac, whose
-bench holds the output common mode with an ideal amplifier. The difference is the switched
-CMFB. Its CS, refreshed once every 4 µs, loads each output like about 50 MΩ, and in the
-extraction the plate parasitics at sb add to CS.
+The same bench gives 68.4 dB on the schematic at tt and 68.3 dB at ss_cold, against 79.3 dB
+from ota_ac, whose bench holds the output common mode with an ideal amplifier. The difference
+is the switched CMFB. Its CS of 322 fF, refreshed once every 4 µs, loads each output like
+about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.5 dB
+of margin.
 
 ## Not yet
 

@@ -280,3 +280,15 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   branch A 1-5 % high (MNA's Vds at vbp), which moved vcmfb - vbn by up to 6 mV; a tap on R1
   for MNAC's gate gave the same margin with a copy error of -0.8 %. The shorter R1 costs the
   OTA 0.3 dB of gain at tt and 0.9 dB at ff_hot (ota_ac: 79.0 and 77.4 dB).
+
+## Core layout: DRC errors in the redrawn CMFB (core)
+- Failed: KLayout and Magic found metal1 spacing errors between the switch row's vss rail and
+  the rings of the low-Vt PMOS switches, and metal2 spacing errors at MD4p and MD4n.
+- Cause: the kit's transistor generator draws the metal1 bars of a guard ring 0.115 um
+  outside the cell's fixed bounding box, which the script took as the ring's extent. On
+  MD4, whose finger is 0.42 um wide, the gate pad lies 0.485 um above the finger's middle,
+  and the via1 pads of gate and stripes, both with their wider enclosure up and down, came
+  0.125 um apart.
+- Fix: the switch row's vss rail is moved down, 0.35 um clear of the ring bars. The gate via1
+  and via2 of the CMFB's devices take their wider enclosure sideways (gatevia in
+  layout/core.tcl).
