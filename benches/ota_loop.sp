@@ -127,9 +127,11 @@ xdbrp1 sw_brp e1_brp vdda vss dly
 xdbrp2 e1_brp e_brp  vdda vss dly
 xdbrn1 sw_brn e1_brn vdda vss dly
 xdbrn2 e1_brn e_brn  vdda vss dly
-xmbrc  sw_brc m_brc  vdda vss mkdly
-xdbrc1 m_brc  e1_brc vdda vss dly
-xdbrc2 e1_brc e_brc  vdda vss dly
+xdbrc1 sw_brc e1_brc vdda vss dly
+xdbrc2 e1_brc e2_brc vdda vss dly
+xdbrc3 e2_brc e_brc  vdda vss dly
+xddy1  sw_dy  e1_dy  vdda vss dly
+xddy2  e1_dy  e_dy   vdda vss dly
 xmcx   sw_cx  e_cx   vdda vss mkdly
 xmyy   sw_yy  e_yy   vdda vss mkdly
 xmxx   sw_xx  e_xx   vdda vss mkdly
@@ -166,7 +168,7 @@ xsbrpp bp vrefp e_brp vdda vss tgate n=4
 xsbrcp bp vcm e_brc vdda vss tgate n=4
 xsbrnp bp vrefn e_brn vdda vss tgate n=4
 xscxp cp xsp e_cx vdda vss tgate n=6 ld=2
-xsdyp dp yp sw_dy vdda vss tgate n=6
+xsdyp dp yp e_dy vdda vss tgate n=6
 xsdcp dp vcm e_dc vdda vss tgate n=2
 xseyp ep yp sw_ey vdda vss tgate n=6
 xsfxp fp xsp e_fx vdda vss tgate n=6
@@ -180,7 +182,7 @@ xsbrpn bn vrefn e_brp vdda vss tgate n=4
 xsbrcn bn vcm e_brc vdda vss tgate n=4
 xsbrnn bn vrefp e_brn vdda vss tgate n=4
 xscxn cn xsn e_cx vdda vss tgate n=6 ld=2
-xsdyn dn yn sw_dy vdda vss tgate n=6
+xsdyn dn yn e_dy vdda vss tgate n=6
 xsdcn dn vcm e_dc vdda vss tgate n=2
 xseyn en yn sw_ey vdda vss tgate n=6
 xsfxn fn xsn e_fx vdda vss tgate n=6
@@ -213,7 +215,7 @@ cwbrp e_brp vss 15f
 cwbrc e_brc vss 15f
 cwbrn e_brn vss 15f
 cwcx e_cx vss 15f
-cwdy sw_dy vss 15f
+cwdy e_dy vss 15f
 cwdc e_dc vss 15f
 cwey sw_ey vss 15f
 cwfx e_fx vss 15f
@@ -234,7 +236,8 @@ cwa1 e1_ax vss 3f
 cwb1p e1_brp vss 3f
 cwb1c e1_brc vss 3f
 cwb1n e1_brn vss 3f
-cwmbc m_brc vss 3f
+cwb2c e2_brc vss 3f
+cwd1 e1_dy vss 3f
 
 * ---- injection at the breaks (bench, to measure): Vi in series, forward (+) side on the
 * amplifier's input; Ii into the return side. Both are 0 at DC.

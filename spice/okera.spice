@@ -6,7 +6,7 @@
 * each line. Plate switches that must open after their capacitor's constant-potential
 * switch are ordered by delay cells at each rising edge:
 *   end of P1  fc, then by and dc                   (dly, 3.1-4.6 ns)
-*   end of P2  cx (slow edge), then ax and ref(d)   (two dly, 6-9 ns)
+*   end of P2  cx (slow edge), then ax and ref(d)   (two dly, 6-9 ns; brc three)
 *   end of P3  ac, then fx                          (dly)
 * Switch sizes are in tgate units (1/0.15 um NMOS with 2/0.35 um PMOS, 2.7 kOhm at 0.9 V at
 * tt, 11 kOhm at ss_cold, where mid-supply is hardest to pass).
@@ -104,11 +104,13 @@ xdbrp1 sw_brp e1_brp vdda vss dly
 xdbrp2 e1_brp e_brp  vdda vss dly
 xdbrn1 sw_brn e1_brn vdda vss dly
 xdbrn2 e1_brn e_brn  vdda vss dly
-* brc also makes 19-26 ns late, so that a reset, which closes it at once, never joins vcm to
-* a reference through brp or brn while they still break
-xmbrc  sw_brc m_brc  vdda vss mkdly
-xdbrc1 m_brc  e1_brc vdda vss dly
-xdbrc2 e1_brc e_brc  vdda vss dly
+* brc one dly later than brp and brn: a reset closes it while they still break
+xdbrc1 sw_brc e1_brc vdda vss dly
+xdbrc2 e1_brc e2_brc vdda vss dly
+xdbrc3 e2_brc e_brc  vdda vss dly
+* dy makes with ref(d), so that P2 never runs with C2 in the loop and plate b floating
+xddy1  sw_dy  e1_dy  vdda vss dly
+xddy2  e1_dy  e_dy   vdda vss dly
 * cx makes 19-26 ns late: xx must be open before any switch joins X at the falling edge
 xmcx   sw_cx  e_cx   vdda vss mkdly
 * gap short and X equaliser close once the comparators hold and X is joined to no plate
@@ -134,7 +136,7 @@ xsbrpp bp vrefp e_brp vdda vss tgate n=4
 xsbrcp bp vcm   e_brc vdda vss tgate n=4
 xsbrnp bp vrefn e_brn vdda vss tgate n=4
 xscxp  cp xp    e_cx  vdda vss tgate n=6 ld=2
-xsdyp  dp yp    sw_dy vdda vss tgate n=6
+xsdyp  dp yp    e_dy  vdda vss tgate n=6
 xsdcp  dp vcm   e_dc  vdda vss tgate n=2
 xseyp  ep yp    sw_ey vdda vss tgate n=6
 xsfxp  fp xp    e_fx  vdda vss tgate n=6
@@ -149,7 +151,7 @@ xsbrpn bn vrefn e_brp vdda vss tgate n=4
 xsbrcn bn vcm   e_brc vdda vss tgate n=4
 xsbrnn bn vrefp e_brn vdda vss tgate n=4
 xscxn  cn xn    e_cx  vdda vss tgate n=6 ld=2
-xsdyn  dn yn    sw_dy vdda vss tgate n=6
+xsdyn  dn yn    e_dy  vdda vss tgate n=6
 xsdcn  dn vcm   e_dc  vdda vss tgate n=2
 xseyn  en yn    sw_ey vdda vss tgate n=6
 xsfxn  fn xn    e_fx  vdda vss tgate n=6
@@ -189,7 +191,7 @@ cwbrp e_brp    vss 15f
 cwbrc e_brc    vss 15f
 cwbrn e_brn    vss 15f
 cwcx  e_cx     vss 15f
-cwdy  sw_dy    vss 15f
+cwdy  e_dy     vss 15f
 cwdc  e_dc     vss 15f
 cwey  sw_ey    vss 15f
 cwfx  e_fx     vss 15f
@@ -203,7 +205,8 @@ cwa1  e1_ax    vss 3f
 cwb1p e1_brp   vss 3f
 cwb1c e1_brc   vss 3f
 cwb1n e1_brn   vss 3f
-cwmbc m_brc    vss 3f
+cwb2c e2_brc   vss 3f
+cwd1  e1_dy    vss 3f
 * comparator reference nets and outputs: about 100 um each
 cwrhp rhp      vss 10f
 cwrhn rhn      vss 10f
