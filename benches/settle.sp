@@ -80,6 +80,7 @@ rstart start_s start 100
 xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vdda vddd 0 okera
 
+.options klu
 .tran 1n 74u 0 50n
 
 .control

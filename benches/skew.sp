@@ -76,6 +76,7 @@ xsk1 b_bp b_ap sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk2 b_dn b_cn sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 xsk3 b_ep b_fp sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 
+.options klu
 .tran 20n 193u 0 200n
 
 .control

@@ -50,6 +50,7 @@ cwstp xdut.xana.xcore.x2.stp   0 1f
 cwstn xdut.xana.xcore.x2.stn   0 1f
 cwfb  xdut.xana.xcore.vcmfb    0 2f
 
+.options klu
 .tran 50n 70u 0 200n
 
 .control

@@ -66,6 +66,7 @@ xana in0p in0n in1p in1n vrefp vrefn vcm iref
 + sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_xx sw_cmpclk cmp_hi cmp_lo
 + ap an bp bn cp cn dp dn ep en fp fn vdda 0 okera_ana
 
+.options klu
 .tran 20n 91u 0 200n
 
 .control
