@@ -292,3 +292,49 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
 - Fix: the switch row's vss rail is moved down, 0.35 um clear of the ring bars. The gate via1
   and via2 of the CMFB's devices take their wider enclosure sideways (gatevia in
   layout/core.tcl).
+
+## Benches: every corner ran at 1.8 V (all converter and block decks)
+- Failed: the decks' own `.param vdd=1.8 vddd=1.8` came after the corner's parameters in the
+  netlist that the sign-off tool builds, and ngspice keeps the last definition, so ss_cold and
+  ff_hot ran at 1.8 V instead of 1.7 V and 1.9 V. A two-line deck with `.param a=1.7` then
+  `.param a=1.8` gives 1.8 V.
+- Cause: the decks were written to run alone as well.
+- Fix: no deck defines vdd or vddd; the corner sets them. Every corner figure made before this
+  fix was at 1.8 V and has been made again.
+
+## Reference transfer: -d*3.6 mV a decision at tt (okera)
+- Failed: with the simulator's own step control (trtol 1), every decision added -d*3.5 to
+  3.9 mV to the next residue, and conv read 3 LSB off at 12 % and 88 % (conv's ref_err_mv,
+  cycle_err_mv at tt; the deck at trtol 7 had hidden it).
+- Cause: ref(d) opened together with aX, after cX, so its channel charge reached the floating X
+  through C1.
+- Fix: ref(d) breaks one delay after aX. That left -d*1.3 mV (xfer at tt), found next.
+
+## Reference transfer: X's own charge and cX's charge share followed d and the residue (okera)
+- Failed: with ref(d) after aX, xfer at tt still gave -1.3 mV a decision. Splitting each cycle
+  at its P2 and P3 values showed -0.55 mV*d entering in P3 and -0.9 mV*d in the next P1.
+- Cause: when aX and fX open onto an isolated X they leave part of their channel charge on X's
+  own capacitance (about 140 fF a side); the part depends on what the far side of the switch
+  sees, which depends on d and on the residue (X moved by +4.8 mV with d = +1, -0.05 mV with
+  d = 0, -4.7 mV with d = -1), and X carries that charge into the next phase. cX, opening on a
+  fast edge at the end of P2, left on C2 a share of its charge that followed Y (0.2 % of Y2).
+  Larger or balanced reference switches (n = 12, or a wider PMOS) changed nothing, which ruled
+  out the reference's on-resistance.
+- Fix: the X equaliser xx (Xp to Xn in the gaps that end P2 and P3) clears X's own charge, and
+  cX opens on a slow edge (its driver at L = 2 um, 3.5-4.6 ns) so that the loop takes up its
+  charge. xfer: cycle_err_mv 0.25-0.35 at the three corners, the rest being the OTA's finite
+  gain (ref_err_mv +0.28 to +0.37, gain_err_pct -0.01 to -0.11).
+
+## Reference transfer: a slow edge on aX and fX alone made it worse (okera)
+- Failed: giving aX, cX and fX slow edges without xx (and ref(d) four delays after R) gave
+  -2.8 mV a decision at tt (xfer).
+- Cause: ref(d) opened while aX's slow edge still conducted, the original R19 path.
+- Fix: not taken; the X equaliser above.
+
+## Extracted core: plate-to-plate coupling broke the charge balance (core layout)
+- Failed: conv at tt on the extracted core still read every level exactly, but xfer gave a
+  0.6 % gain error and +3.1 mV a decision, against 0.07 % and +0.3 mV on the schematic core.
+- Cause: the extraction holds 5-17 fF between plates of different capacitors (dn-en 16.8 fF,
+  bp-cp 8.6 fF, cp-fp 7.7 fF and more), from neighbouring MIM units and plate trunks side by
+  side; a floating plate coupled to a moving one is charge that the ratio-independent balance
+  does not count.
