@@ -16,10 +16,11 @@ C {iopin.sym} -700 -360 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -700 -330 0 0 {name=p10 lab=vss}
 T {comparator: differential-difference preamplifier, StrongARM latch, SR hold latch.
 Decides the sign of (inp - inn) - (refp - refn): outp = 1, outn = 0 when it is positive.
-clk rising strobes through a transistor delay (>= 2 ns at every corner), so the latch fires
-after the residue's sampling switch, opened on the same edge, has opened. The StrongARM then
-evaluates for an 11-15 ns window and resets (and stays reset while clk is low); the NAND latch
-holds outp/outn from the decision to the next decision, through reset.
+clk rising presets the hold latch to outp = 0, outn = 1 and strobes the latch through a
+transistor delay (>= 2 ns at every corner), after the residue's sampling switch, opened on
+the same edge, has opened. The StrongARM evaluates for an 11-15 ns window and resets; the
+hold latch keeps the decision, or the preset state when the evaluation did not resolve,
+until the next strobe.
 vb: 10 uA from the bias block into the diode MB; the preamplifier's tail mirrors 4x from it.} -700 -1000 0 0 0.3 0.3 {}
 T {MB: the diode that takes the bias block's 10 uA.
 MT: 4x MB (40 uA): W/L 16 at L = 2 um keeps
@@ -278,29 +279,33 @@ C {lab_pin.sym} 650 650 0 1 {name=l146 lab=vss}
 T {I1, I2: one equal inverter on each of lp and ln, so each latch node
 sees the same load whatever the held state (a NAND gate straight on
 lp/ln loads them by its state: the latch then decided the same way at
-+1 mV and -1 mV).
-N*, P*: NAND SR latch; spb low sets outp, rpb low sets outn; both are
-high in reset, so outp/outn hold through clk low and change only at a
-decision. Full-swing CMOS outputs for the sequencer's inputs.} 750 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 380 0 0 {name=MI1p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
++1 mV and -1 mV). Low-Vt PMOS 2/0.35 against NMOS 0.42/1: they switch at
+1.0 V (ss_cold) to 1.36 V (ff_hot), above the 0.78-0.81 V where lp and ln
+sit together in an evaluation that does not resolve, so such an
+evaluation leaves spb and rpb high and the preset state stands. With
+the 1/0.15, 0.5/0.15 pair the threshold was 0.80 V at ss_cold.
+N*, P*: NAND SR latch; spb low sets outp, rpb low (or preb low) sets
+outn; spb and rpb are high in reset. Full-swing CMOS outputs for the
+sequencer's inputs.} 750 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 380 0 0 {name=MI1p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 780 380 0 0 {name=l147 lab=lp}
 C {lab_pin.sym} 820 350 0 1 {name=l148 lab=vdda}
 C {lab_pin.sym} 820 410 0 1 {name=l149 lab=spb}
 C {lab_pin.sym} 820 380 0 1 {name=l150 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MI1n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MI1n W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 780 480 0 0 {name=l151 lab=lp}
 C {lab_pin.sym} 820 450 0 1 {name=l152 lab=spb}
 C {lab_pin.sym} 820 510 0 1 {name=l153 lab=vss}
 C {lab_pin.sym} 820 480 0 1 {name=l154 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 930 380 0 0 {name=MI2p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 930 380 0 0 {name=MI2p W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 910 380 0 0 {name=l155 lab=ln}
 C {lab_pin.sym} 950 350 0 1 {name=l156 lab=vdda}
 C {lab_pin.sym} 950 410 0 1 {name=l157 lab=rpb}
 C {lab_pin.sym} 950 380 0 1 {name=l158 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 930 480 0 0 {name=MI2n W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 930 480 0 0 {name=MI2n W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 910 480 0 0 {name=l159 lab=ln}
 C {lab_pin.sym} 950 450 0 1 {name=l160 lab=rpb}
@@ -328,7 +333,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1100 580 0 0 {name=MN1b W=1 L=0.15 nf=1 mult=1 mo
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1080 580 0 0 {name=l175 lab=outn}
 C {lab_pin.sym} 1120 550 0 1 {name=l176 lab=n1}
-C {lab_pin.sym} 1120 610 0 1 {name=l177 lab=vss}
+C {lab_pin.sym} 1120 610 0 1 {name=l177 lab=n3}
 C {lab_pin.sym} 1120 580 0 1 {name=l178 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 380 0 0 {name=MP2a W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
@@ -352,7 +357,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 580 0 0 {name=MN2b W=1 L=0.15 nf=1 mult=1 mo
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1380 580 0 0 {name=l191 lab=outp}
 C {lab_pin.sym} 1420 550 0 1 {name=l192 lab=n2}
-C {lab_pin.sym} 1420 610 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 1420 610 0 1 {name=l193 lab=n4}
 C {lab_pin.sym} 1420 580 0 1 {name=l194 lab=vss}
 T {Evaluation window: MD5 and MD6 make a NAND of clkd and clkwb, clkd delayed
 by four more long-L inverters (MW1-MW4) and inverted (MW5). So clkdb
@@ -433,3 +438,59 @@ C {lab_pin.sym} 20 830 0 1 {name=l_MD6n_t lab=nw}
 C {lab_pin.sym} -20 860 0 0 {name=l_MD6n_g lab=clkwb}
 C {lab_pin.sym} 20 860 0 1 {name=l_MD6n_b lab=vss}
 C {lab_pin.sym} 20 890 0 1 {name=l_MD6n_s lab=vss}
+T {Preset: MQ1/MQ2 make preb, the NAND of clk and d3 (clkd inverted), so preb is low
+from clk rising until the delayed clock arrives, just before clkdb falls. While it is low
+the hold latch is forced to outp = 0, outn = 1 (MP2c, MN2c), the state that an evaluation
+which does not resolve leaves. An instance that needs the other state takes its inputs and
+its outputs swapped. A decision that overlaps the end of preb still wins: with spb low both
+outputs are high until preb rises, and outn then falls.} -700 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -650 1160 0 0 {name=MQ1p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -630 1130 0 1 {name=l_MQ1p_s lab=vdda}
+C {lab_pin.sym} -670 1160 0 0 {name=l_MQ1p_g lab=clk}
+C {lab_pin.sym} -630 1160 0 1 {name=l_MQ1p_b lab=vdda}
+C {lab_pin.sym} -630 1190 0 1 {name=l_MQ1p_d lab=preb}
+C {sky130_fd_pr/pfet_01v8.sym} -520 1160 0 0 {name=MQ2p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -500 1130 0 1 {name=l_MQ2p_s lab=vdda}
+C {lab_pin.sym} -540 1160 0 0 {name=l_MQ2p_g lab=d3}
+C {lab_pin.sym} -500 1160 0 1 {name=l_MQ2p_b lab=vdda}
+C {lab_pin.sym} -500 1190 0 1 {name=l_MQ2p_d lab=preb}
+C {sky130_fd_pr/nfet_01v8.sym} -650 1260 0 0 {name=MQ1n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -630 1230 0 1 {name=l_MQ1n_d lab=preb}
+C {lab_pin.sym} -670 1260 0 0 {name=l_MQ1n_g lab=clk}
+C {lab_pin.sym} -630 1260 0 1 {name=l_MQ1n_b lab=vss}
+C {lab_pin.sym} -630 1290 0 1 {name=l_MQ1n_s lab=q1}
+C {sky130_fd_pr/nfet_01v8.sym} -650 1360 0 0 {name=MQ2n W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -630 1330 0 1 {name=l_MQ2n_d lab=q1}
+C {lab_pin.sym} -670 1360 0 0 {name=l_MQ2n_g lab=d3}
+C {lab_pin.sym} -630 1360 0 1 {name=l_MQ2n_b lab=vss}
+C {lab_pin.sym} -630 1390 0 1 {name=l_MQ2n_s lab=vss}
+T {MP1c, MN1c: dummies that make the outp gate a NAND3 like the outn gate,
+so spb and rpb see the same load.} 1100 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 380 0 0 {name=MP1c W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1720 350 0 1 {name=l_MP1c_s lab=vdda}
+C {lab_pin.sym} 1680 380 0 0 {name=l_MP1c_g lab=vdda}
+C {lab_pin.sym} 1720 380 0 1 {name=l_MP1c_b lab=vdda}
+C {lab_pin.sym} 1720 410 0 1 {name=l_MP1c_d lab=outp}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MN1c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 710 0 1 {name=l_MN1c_d lab=n3}
+C {lab_pin.sym} 1080 740 0 0 {name=l_MN1c_g lab=vdda}
+C {lab_pin.sym} 1120 740 0 1 {name=l_MN1c_b lab=vss}
+C {lab_pin.sym} 1120 770 0 1 {name=l_MN1c_s lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1830 380 0 0 {name=MP2c W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1850 350 0 1 {name=l_MP2c_s lab=vdda}
+C {lab_pin.sym} 1810 380 0 0 {name=l_MP2c_g lab=preb}
+C {lab_pin.sym} 1850 380 0 1 {name=l_MP2c_b lab=vdda}
+C {lab_pin.sym} 1850 410 0 1 {name=l_MP2c_d lab=outn}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 740 0 0 {name=MN2c W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 710 0 1 {name=l_MN2c_d lab=n4}
+C {lab_pin.sym} 1380 740 0 0 {name=l_MN2c_g lab=preb}
+C {lab_pin.sym} 1420 740 0 1 {name=l_MN2c_b lab=vss}
+C {lab_pin.sym} 1420 770 0 1 {name=l_MN2c_s lab=vss}
