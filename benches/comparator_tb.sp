@@ -3,7 +3,6 @@ OKERA comparator_tb: design bench of comparator, cmpref and brkdly
 * comparator_tb.sp  comparator decisions, preset, offset and step control
 * ----------------------------------------------------------------------------
 
-.param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/cmpref.spice
@@ -124,7 +123,7 @@ Vfl fl 0 pwl(0 0 17.1u 0 17.101u {vdd} 17.3u {vdd} 17.301u 0)
 * ---------------------------------------------------------------- break delay
 * driven by clk, loaded by 8 tgate driver units and 10 fF of wire (estimate)
 xbd clk bdo vdda vss brkdly
-xtg ta tb bdo vdda vss tgate m=8
+xtg ta tb bdo vdda vss tgate n=8
 Rta ta vss 100k
 Rtb tb vss 100k
 Cbd bdo vss 10f

@@ -201,7 +201,8 @@ xshhn rhn th_lo  sw_hithh vdda vss tgate n=1
 xsh0p rhp th_mid sw_hith0 vdda vss tgate n=1
 xsh0n rhn th_mid sw_hith0 vdda vss tgate n=1
 xcmphi yp yn rhp rhn sw_cmpclk cmp_hi cmp_hib vbc1 vdda vss comparator
-xcmplo yp yn th_lo th_hi sw_cmpclk cmp_lo cmp_lob vbc2 vdda vss comparator
+* comparator lo takes its inputs and outputs exchanged, so that its preset state is cmp_lo = 1
+xcmplo yn yp th_hi th_lo sw_cmpclk cmp_lob cmp_lo vbc2 vdda vss comparator
 
 * bias
 xbias iref vbn vbnc vbp vbpc vbc1 vbc2 vdda vss bias
