@@ -145,7 +145,8 @@ save v(vdda) v(clk) v(mcflag) v(outph) v(outnh) v(outpl) v(outnl) v(outpm) v(out
 * converter decks' step control, 200 ns maximum step at ngspice's trtol for decks with
 * XSPICE devices (1), trapezoidal and gear. Each run's held outputs (at S_k + 0.45, 0.55 and
 * 0.95 us) and the resolution of each evaluation (lp or ln above vdd/2 within 40 ns of the
-* strobe) are kept for the comparison with the reference.
+* strobe) are kept for the comparison with the reference. The reference takes about 25 of
+* the bench's 30 minutes at a corner; a mismatch sample runs run 0 alone.
 setplot const
 let ns = 18
 let nd = 3*3*ns

@@ -126,7 +126,8 @@ C {lab_pin.sym} 480 -220 0 1 {name=l52 lab=vss}
 T {Strobe delay: two inverters at L = 3 um (W = 0.42 um), each loading the
 next; delay ~ L^2, and long-L inverters vary little with corner (higher
 mobility at -40 C offsets the slow process): clk rising to clkdb falling
-3.6 ns at ff_hot, 4.0 ns at tt, 4.5 ns at ss_cold (comparator_tb). D3, D4
+3.6 ns at ff_hot, 4.0 ns at tt, 4.6 ns at ss_cold, and 2.6 ns (ff_cold) to
+5.9 ns (ss_hot) at the crossings (comparator_tb). D3, D4
 restore fast edges; the NAND MD5/MD6 (3 um each) drives the latch's tail and
 reset gates (~8 fF).} -700 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -650 350 0 0 {name=MD1p W=0.42 L=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -197,7 +198,8 @@ PMOS (LVT, 2/0.5 um) input devices are well on at every corner.
 clkdb low fires it: the side whose gate is lower (more current)
 pulls its output (lp or ln) high. S3/S4 (PMOS 2 um) and S5/S6
 (NMOS 1 um) regenerate; R1-R4 reset all four nodes to vss while
-clkdb is high. Decision < 1.3 ns at 1 mV overdrive at every corner.} 0 150 0 0 0.2 0.2 {}
+clkdb is high. At 1 mV overdrive the hold latch has the decision
+1.3 ns (ff_cold) to 2.4 ns (ss_cold) after clkdb falls.} 0 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 380 0 0 {name=MS0 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 380 0 0 {name=l95 lab=clkdb}
@@ -362,7 +364,8 @@ C {lab_pin.sym} 1420 580 0 1 {name=l194 lab=vss}
 T {Evaluation window: MD5 and MD6 make a NAND of clkd and clkwb, clkd delayed
 by four more long-L inverters (MW1-MW4) and inverted (MW5). So clkdb
 is low, and the StrongARM evaluates, only from clkd rising until 11 ns (ff_hot)
-to 15 ns (ss_cold) later, ten times the decision time at 1 mV,
+to 15 ns (ss_cold) later (8.8 to 18 ns at the crossings), several times the decision
+time at 1 mV,
 then resets; the NAND latch holds the decision. Held open for the whole
 500 ns of clk high, the winning node floated once its input device turned
 off, and a residue that moved in the open-loop gap flipped the decision.} -700 560 0 0 0.2 0.2 {}

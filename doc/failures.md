@@ -224,3 +224,24 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   with .option method=gear trtol=1 (and reltol=1e-4) and the 200 ns maximum step gives 0
   wrong, the same figures as the 1 ns runs, in about 2x the time of the unsafe run. Not yet
   applied to conv: a comparator that "kept its previous decision" there may be this.
+  comparator_tb now runs the converter decks' present step control (200 ns maximum step,
+  trtol 1, trapezoidal and gear) beside a 10 ps reference: with the preset cell, no held
+  output differs from the reference's and no evaluation is left unresolved, at tt, ss_cold,
+  ff_hot and the five crossings.
+
+## Comparator: an evaluation that did not resolve kept the previous decision (comparator)
+- Failed: the NAND hold latch changed only on a decision, so an evaluation window that ended
+  with the StrongARM still at balance left the previous strobe's state, even the previous
+  word's, far from the residue and beyond what the redundancy corrects (design review R12).
+  With lp and ln held together through the window (the bench's fixture), the nodes sit at
+  0.78 V (ss_cold) to 0.81 V, and the 1/0.15 and 0.5/0.15 inverters behind them switch at
+  0.80 V at ss_cold: spb and rpb dipped to 1.26 V, halfway to setting the hold latch.
+- Cause: no defined state for an unresolved evaluation, and latch-node inverters whose
+  threshold sits on the balanced level at the slow corner.
+- Fix: preb (the NAND of clk and the delayed clock's inverse) presets the hold latch to
+  outp = 0 from clk rising until just before the evaluation starts, so an unresolved window
+  gives outp = 0. Comparator lo takes its inputs and outputs swapped at the instance, so its
+  preset state is cmp_lo = 1 and an unresolved pair of comparators gives d = 0. The inverters
+  are low-Vt PMOS 2/0.35 against NMOS 0.42/1, switching at 1.00 V (ss_cold) to 1.36 V
+  (ff_hot). comparator_tb holds the latch of hi at strobe 16 and of lo at strobe 18, each
+  after a strobe that held the other state, and prints n_inner_bad.
