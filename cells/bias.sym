@@ -39,4 +39,4 @@ B 5 67.5 47.5 72.5 52.5 {name=vbc2 dir=out}
 B 5 -12.5 -92.5 -7.5 -87.5 {name=vdda dir=inout}
 B 5 -12.5 87.5 -7.5 92.5 {name=vss dir=inout}
 T {@name} -50 -105 0 0 0.2 0.2 {}
-T {bias m=@m} -50 102 0 0 0.15 0.15 {}
+T {bias} -50 102 0 0 0.15 0.15 {}

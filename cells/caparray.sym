@@ -51,4 +51,4 @@ B 5 -72.5 47.5 -67.5 52.5 {name=fp dir=inout}
 B 5 67.5 47.5 72.5 52.5 {name=fn dir=inout}
 B 5 -12.5 87.5 -7.5 92.5 {name=vss dir=inout}
 T {@name} -50 -105 0 0 0.2 0.2 {}
-T {caparray m=@m} -50 102 0 0 0.15 0.15 {}
+T {caparray} -50 102 0 0 0.15 0.15 {}

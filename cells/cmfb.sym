@@ -39,4 +39,4 @@ B 5 7.5 -72.5 12.5 -67.5 {name=cm2 dir=in}
 B 5 -12.5 67.5 -7.5 72.5 {name=vdda dir=inout}
 B 5 7.5 67.5 12.5 72.5 {name=vss dir=inout}
 T {@name} -50 -85 0 0 0.2 0.2 {}
-T {cmfb m=@m} -50 82 0 0 0.15 0.15 {}
+T {cmfb} -50 82 0 0 0.15 0.15 {}

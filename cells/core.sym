@@ -87,4 +87,4 @@ B 5 -172.5 57.5 -167.5 62.5 {name=vcm dir=in}
 B 5 -72.5 -102.5 -67.5 -97.5 {name=vdda dir=inout}
 B 5 -52.5 -102.5 -47.5 -97.5 {name=vss dir=inout}
 T {@name} -150 -115 0 0 0.2 0.2 {}
-T {core m=@m} -150 112 0 0 0.15 0.15 {}
+T {core} -150 112 0 0 0.15 0.15 {}

@@ -45,4 +45,4 @@ B 5 -82.5 57.5 -77.5 62.5 {name=vbpc dir=in}
 B 5 -22.5 -102.5 -17.5 -97.5 {name=vdda dir=inout}
 B 5 -22.5 97.5 -17.5 102.5 {name=vss dir=inout}
 T {@name} -60 -115 0 0 0.2 0.2 {}
-T {ota m=@m} -60 112 0 0 0.15 0.15 {}
+T {ota} -60 112 0 0 0.15 0.15 {}
