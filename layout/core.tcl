@@ -249,120 +249,297 @@ set cap_rows {
 array set cap_top {A bp a bn B dp b dn C ep c en}
 array set cap_bot {A ap a an B cp b cn C fp c fn}
 
-# Routing channels lie between the rows. The one above a row carries that
-# row's top plates (capm to metal4 stub, via3 to a metal3 track) in its lower
-# half, and the next row's bottom plates (metal3 stub, via2 to a metal2 track)
-# in its upper half. Metal3 tracks keep 1.34 um from every capm (capm.11).
-# The tracks run out to a metal4 trunk per net, p side left, n side right.
-set top_order {bp bn dp dn ep en}
-set bot_order {ap an cp cn fp fn}
+# Every plate is shielded from the plates of every other capacitor. Each
+# signal unit sits in a window of a vss frame of metal3 (the bottom-plate
+# metal) 1.35 um clear of its capm (capm.11), with a metal4 vss line in each
+# column gap. The block is split in the middle by a field of trunks, one per
+# plate in metal2 with vss lines between. Channels between the rows carry a
+# row's top plates in their lower half and the next row's bottom plates in
+# their upper half, on metal4 tracks between metal4 vss lines, each towards
+# the field. On each side of the field the tracks of a half nest (the unit
+# nearest the field on the slot nearest its row), so that a stub crosses
+# only vss lines, which are broken around it. Where a slot holds a track from
+# each side, the west one ends on a trunk west of the east one's (trunk_order).
+# The channels hold no metal3, because a plate's capacitance to vss loads Y or
+# X and moves the residue: a sheet under every track added 30 fF to each
+# plate. The field has a metal3 vss sheet at the channels only, between the
+# tracks and the trunks.
+set cap_size    12.35
 set cap_pitch_x 15.5
-set cap_pitch_y 25.0
+set cap_keep    1.35
+set line_pitch  1.2
+set field_pitch 0.8
+set line_width  0.4
+set trunk_order {bp ap en fn bn an ep fp dp cp dn cn}
+
+# A signal unit, capm lower-left at x y. It is drawn here because the kit's
+# generator adds a metal4 strip of the bottom plate beside the top plate.
+proc mimunit {x y} {
+    global cap_size
+    set s $cap_size
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $s + 0.2}] [expr {$y + $s + 0.2}]
+    rect mimcap $x $y [expr {$x + $s}] [expr {$y + $s}]
+    rect mimcc [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $s - 0.2}] [expr {$y + $s - 0.2}]
+    rect m4 [expr {$x + 0.195}] [expr {$y + 0.195}] [expr {$x + $s - 0.195}] [expr {$y + $s - 0.195}]
+}
+
+# A horizontal metal4 vss line from x1 to x2, broken around the stubs at the
+# x in breaks, each piece tied to the metal3 below it at the x in ties
+proc vssline {y x1 x2 breaks ties} {
+    global line_width
+    set h [expr {$line_width / 2.0}]
+    set gap [expr {$line_width / 2.0 + 0.4}]
+    set a $x1
+    foreach b [concat [lsort -real $breaks] [list end]] {
+        set e [expr {$b eq "end" ? $x2 : $b - $gap}]
+        if {$e > $a} {
+            rect m4 $a [expr {$y - $h}] $e [expr {$y + $h}]
+            foreach xt $ties {
+                if {$xt > $a + 0.5 && $xt < $e - 0.5} { via via3 $xt $y }
+            }
+        }
+        if {$b ne "end"} { set a [expr {$b + $gap}] }
+    }
+}
+
+# Slots of one half: west and east lists of nets, nearest the field first.
+# Returns {net slot ...}, slot 1 nearest the row, with the east side shifted
+# by one slot either way when the trunk order forbids a shared slot.
+proc halfslots {west east} {
+    global trunk_order
+    foreach shift {0 1 -1} {
+        set r {}
+        set ok 1
+        foreach n $west i {0 1 2} { lappend r $n [expr {$i + 1 + max(0, -$shift)}] }
+        foreach n $east i {0 1 2} { lappend r $n [expr {$i + 1 + max(0, $shift)}] }
+        foreach {a sa} [lrange $r 0 5] {
+            foreach {b sb} [lrange $r 6 end] {
+                if {$sa == $sb && [lsearch $trunk_order $a] > [lsearch $trunk_order $b]} { set ok 0 }
+            }
+        }
+        if {$ok} { return $r }
+    }
+    error "caparray: no slots for west $west east $east"
+}
 
 proc caparray {x0 y0} {
-    global out root D cap_rows cap_top cap_bot top_order bot_order cap_pitch_x cap_pitch_y
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 12.35 l 12.35]
+    global out root D cap_rows cap_top cap_bot cap_size cap_pitch_x cap_keep \
+        line_pitch field_pitch line_width trunk_order
+    set s $cap_size
+    set p $line_pitch
+    set w $line_width
+    set ncol 8
+    set nrow 6
+    set nf [expr {2 * [llength $trunk_order]}]
+
+    # dummy unit from the kit's generator, its bottom-plate strip on the right
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $s l $s]
     cd $out
     writeall force $cell
     cd $root
     set mag $out/$cell.mag
-    # capm and the met3 plate relative to the unit's origin
-    set cx1 1e9; set cy1 1e9; set cx2 -1e9; set cy2 -1e9
+    set cx1 1e9; set cy1 1e9
     foreach r [magrects $mag mimcap] {
-        lassign $r a b c d
-        set cx1 [expr {min($cx1,$a)}]; set cy1 [expr {min($cy1,$b)}]
-        set cx2 [expr {max($cx2,$c)}]; set cy2 [expr {max($cy2,$d)}]
+        set cx1 [expr {min($cx1,[lindex $r 0])}]
+        set cy1 [expr {min($cy1,[lindex $r 1])}]
     }
     set mx2 -1e9
     foreach r [magrects $mag metal3] { set mx2 [expr {max($mx2,[lindex $r 2])}] }
-    set cw [expr {$cx2 - $cx1}]
-    set ch [expr {$cy2 - $cy1}]
+    set strip [expr {$mx2 - $cx1 - $s}]
 
-    # capm lower-left of column i, row j (0..7, 0..5)
-    set ncol 8
-    set nrow 6
+    # columns, the field between columns 3 and 4: its lines 0 .. nf, 2 um
+    # inside the capm of either side
+    set fw [expr {4.0 + $nf * $field_pitch}]
+    for {set i 0} {$i < $ncol} {incr i} {
+        set X($i) [expr {$x0 + $i * $cap_pitch_x + ($i >= $ncol / 2 ? $fw - $cap_pitch_x + $s : 0.0)}]
+    }
+    set xfl [expr {$X(3) + $s}]
+    set xfr $X(4)
+    for {set k 0} {$k <= $nf} {incr k} { set xf($k) [expr {$xfl + 2.0 + $k * $field_pitch}] }
+    set k 1
+    foreach n $trunk_order {
+        set D(trunk,$n) $xf($k)
+        incr k 2
+    }
+    set gaps {}
+    for {set i 0} {$i < $ncol - 1} {incr i} {
+        if {$i == $ncol / 2 - 1} continue
+        lappend gaps [expr {($X($i) + $s + $X([expr {$i + 1}])) / 2.0}]
+    }
+    set ties [lrange $gaps 1 end-1]
+    set xv [expr {$X(0) - 1.3}]
+    set xw [expr {$X([expr {$ncol - 1}]) + $s + $strip + 1.4}]
+    set xa [expr {$X(0) - 2.0}]
+    set xb [expr {$xw + 0.5}]
+
+    # halves of channel c (above row c): top plates of row c, bottom plates
+    # of row c + 1, as {net slot ...}
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        foreach half {lower upper} r [list $c [expr {$c + 1}]] plate {cap_top cap_bot} {
+            set slots($c,$half) {}
+            if {$r < 1 || $r > $nrow - 2} continue
+            set row [lindex $cap_rows [expr {$r - 1}]]
+            upvar 0 $plate name
+            set west {}
+            set east {}
+            foreach u [lreverse [lrange $row 0 2]] { lappend west $name($u) }
+            foreach u [lrange $row 3 5] { lappend east $name($u) }
+            set slots($c,$half) [halfslots $west $east]
+            foreach {n q} $slots($c,$half) {
+                set col($r,$n) [expr {[lsearch [lmap u $row {set name($u)}] $n] + 1}]
+            }
+        }
+    }
+
+    # heights: capm bottom of each row; channel lines 0 .. top, vss on the even
+    # ones, a slot q of the lower half on line 2q - 1, of the upper on top + 1 - 2q.
+    # Next to a dummy row the lines keep 1.6 um from the capm: at 1.0 the field's
+    # sheet joins the dummy row's frame through a neck that Magic's wide-metal
+    # rule (met3.3c) flags.
+    set Y(0) $y0
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        set nl 0
+        set nu 0
+        foreach {n q} $slots($c,lower) { set nl [expr {max($nl, $q)}] }
+        foreach {n q} $slots($c,upper) { set nu [expr {max($nu, $q)}] }
+        set top($c) [expr {2 * ($nl + $nu)}]
+        set ybase($c) [expr {$Y($c) + $s + ($nl > 0 ? 1.0 : 1.6)}]
+        set ylast($c) [expr {$ybase($c) + $top($c) * $p}]
+        set Y([expr {$c + 1}]) [expr {$ylast($c) + ($nu > 0 ? 1.45 : 1.6)}]
+    }
+    set ytop [expr {$Y([expr {$nrow - 1}]) + $s}]
+
+    # stubs: {half net x line}
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        set stubs($c) {}
+        foreach {n q} $slots($c,lower) {
+            set x [expr {$X($col($c,$n)) + $s / 2.0}]
+            lappend stubs($c) [list lower $n $x [expr {2 * $q - 1}]]
+        }
+        set r [expr {$c + 1}]
+        foreach {n q} $slots($c,upper) {
+            set x [expr {$X($col($r,$n)) + $s / 2.0}]
+            lappend stubs($c) [list upper $n $x [expr {$top($c) + 1 - 2 * $q}]]
+        }
+    }
+
+    # metal3: a frame round the units of each row (none over the field), strips
+    # in the inner column gaps through the channels, a sheet over the field at
+    # each channel with a hole at each drop
+    set sheets {}
+    set holes {}
+    for {set j 0} {$j < $nrow} {incr j} {
+        set y1 [expr {$Y($j) - 1.75}]
+        set y2 [expr {$Y($j) + $s + 1.75}]
+        lappend sheets [list $xa $y1 [expr {$xfl + $strip}] $y2] [list [expr {$xfr - $strip}] $y1 $xb $y2]
+        if {$j == 0 || $j == $nrow - 1} continue
+        for {set i 1} {$i < $ncol - 1} {incr i} {
+            lappend holes [list [expr {$X($i) - $cap_keep}] [expr {$Y($j) - $cap_keep}] \
+                [expr {$X($i) + $s + $cap_keep}] [expr {$Y($j) + $s + $cap_keep}]]
+        }
+    }
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        set y1 [expr {$ybase($c) - 1.0}]
+        set y2 [expr {$ylast($c) + 1.0}]
+        foreach xg $ties {
+            lappend sheets [list [expr {$xg - 0.225}] $y1 [expr {$xg + 0.225}] $y2]
+        }
+        lappend sheets [list [expr {$xfl + $strip}] $y1 [expr {$xfr - $strip}] $y2]
+        foreach st $stubs($c) {
+            lassign $st half n x line
+            set y [expr {$ybase($c) + $line * $p}]
+            set xt $D(trunk,$n)
+            lappend holes [list [expr {$xt - 0.66}] [expr {$y - 0.66}] [expr {$xt + 0.66}] [expr {$y + 0.66}]]
+        }
+    }
+    foreach b $sheets { rect m3 {*}$b }
+    foreach b $holes {
+        setbox {*}$b
+        erase m3
+    }
+
+    # units
     for {set j 0} {$j < $nrow} {incr j} {
         for {set i 0} {$i < $ncol} {incr i} {
-            set lx [expr {$x0 + $i * $cap_pitch_x}]
-            set ly [expr {$y0 + $j * $cap_pitch_y}]
-            setbox [expr {$lx - $cx1}] [expr {$ly - $cy1}] [expr {$lx - $cx1}] [expr {$ly - $cy1}]
+            if {$j > 0 && $j < $nrow - 1 && $i > 0 && $i < $ncol - 1} {
+                mimunit $X($i) $Y($j)
+                continue
+            }
+            # dummy: top plate joined to its bottom-plate strip, which the
+            # frame ties to vss
+            setbox [expr {$X($i) - $cx1}] [expr {$Y($j) - $cy1}] [expr {$X($i) - $cx1}] [expr {$Y($j) - $cy1}]
             getcell $cell child 0 0
             identify cu_${i}_${j}
-        }
-    }
-    set xl [expr {$x0 - 0.2}]
-    set xr [expr {$x0 + ($ncol - 1) * $cap_pitch_x + $mx2 - $cx1}]
-    set yb [expr {$y0 - 0.2}]
-    set yt [expr {$y0 + ($nrow - 1) * $cap_pitch_y + $ch + 0.2}]
-
-    # trunks: vss next to the array, then one per net
-    set vl [expr {$xl - 2.0}]
-    set vr [expr {$xr + 2.0}]
-    wire m4 2.0 $vl $yb $vl $yt
-    wire m4 2.0 $vr $yb $vr $yt
-    set k 0
-    foreach n {a b c d e f} {
-        set D(trunk,${n}p) [expr {$xl - 4.5 - 2.0 * $k}]
-        set D(trunk,${n}n) [expr {$xr + 4.5 + 2.0 * $k}]
-        incr k
-    }
-    set tb [expr {$y0 + $ch + 1.0}]
-    set tt [expr {$y0 + ($nrow - 2) * $cap_pitch_y + $ch + 12.0}]
-    foreach n {ap bp cp dp ep fp an bn cn dn en fn} {
-        wire m4 1.0 $D(trunk,$n) [expr {$tb - 6.0}] $D(trunk,$n) $tt
-    }
-    set D(cap,vl) $vl
-    set D(cap,vr) $vr
-    set D(cap,yb) $yb
-    set D(cap,yt) $yt
-    set D(cap,tb) [expr {$tb - 6.0}]
-
-    # dummies: both plates joined in metal4, tied to the vss trunks
-    for {set j 0} {$j < $nrow} {incr j} {
-        for {set i 0} {$i < $ncol} {incr i} {
-            if {$j > 0 && $j < $nrow - 1 && $i > 0 && $i < $ncol - 1} continue
-            set lx [expr {$x0 + $i * $cap_pitch_x}]
-            set ly [expr {$y0 + $j * $cap_pitch_y}]
-            rect m4 [expr {$lx + 0.2}] [expr {$ly + 0.2}] \
-                    [expr {$lx + $mx2 - $cx1 - 0.02}] [expr {$ly + $ch - 0.2}]
-        }
-        set ly [expr {$y0 + $j * $cap_pitch_y + $ch / 2.0}]
-        if {$j == 0 || $j == $nrow - 1} {
-            rect m4 $vl [expr {$ly - 2.0}] $vr [expr {$ly + 2.0}]
-        } else {
-            rect m4 $vl [expr {$ly - 2.0}] [expr {$x0 + 2.0}] [expr {$ly + 2.0}]
-            rect m4 [expr {$x0 + ($ncol - 1) * $cap_pitch_x + 2.0}] [expr {$ly - 2.0}] $vr [expr {$ly + 2.0}]
+            rect m4 [expr {$X($i) + 0.2}] [expr {$Y($j) + 0.2}] \
+                    [expr {$X($i) + $s + $strip - 0.02}] [expr {$Y($j) + $s - 0.2}]
         }
     }
 
-    # signal units: stubs and tracks
+    # stubs and tracks: a top plate rises in metal4, a bottom plate leaves in
+    # metal3 and comes down in metal4 from a via3 clear of its capm
+    for {set c 0} {$c < $nrow - 1} {incr c} {
+        foreach st $stubs($c) {
+            lassign $st half n x line
+            set y [expr {$ybase($c) + $line * $p}]
+            if {$half eq "lower"} {
+                wire m4 $w $x [expr {$Y($c) + $s - 0.5}] $x $y
+                for {set k 0} {$k < $line} {incr k 2} { lappend br($c,$k) $x }
+            } else {
+                set cb $Y([expr {$c + 1}])
+                set yu [expr {$cb - 0.6}]
+                wire m3 0.5 $x [expr {$cb - 0.1}] $x $yu
+                via via3 $x $yu
+                wire m4 $w $x $yu $x $y
+                for {set k [expr {$line + 1}]} {$k <= $top($c)} {incr k 2} { lappend br($c,$k) $x }
+            }
+            set xt $D(trunk,$n)
+            wire m4 $w $x $y $xt $y
+            stack $xt $y 2 4
+            lappend drops($n) $y
+        }
+
+        # vss lines from trunk to trunk, tied also at the field's outer lines
+        for {set k 0} {$k <= $top($c)} {incr k 2} {
+            vssline [expr {$ybase($c) + $k * $p}] $xv $xw \
+                [expr {[info exists br($c,$k)] ? $br($c,$k) : {}}] [concat $ties $xf(0) $xf($nf)]
+        }
+    }
+
+    # metal4 vss beside every unit, from channel to channel
+    set xm [concat $gaps [expr {$xfl + 1.575}] [expr {$xfr - 1.575}]]
     for {set j 1} {$j < $nrow - 1} {incr j} {
-        set row [lindex $cap_rows [expr {$j - 1}]]
-        set ctop [expr {$y0 + $j * $cap_pitch_y + $ch}]
-        set cbot [expr {$y0 + $j * $cap_pitch_y}]
-        for {set i 1} {$i < $ncol - 1} {incr i} {
-            set u [lindex $row [expr {$i - 1}]]
-            set mid [expr {$x0 + $i * $cap_pitch_x + $cw / 2.0}]
-            # top plate: up into the channel above
-            set n $cap_top($u)
-            set yt [expr {$ctop + 1.64 + 1.0 * [lsearch $top_order $n]}]
-            set xs [expr {$mid - 3.0}]
-            wire m4 0.5 $xs [expr {$ctop - 0.5}] $xs $yt
-            via via3 $xs $yt
-            set xe $D(trunk,$n)
-            wire m3 0.4 $xs $yt $xe $yt
-            via via3 $xe $yt
-            # bottom plate: down into the channel below
-            set n $cap_bot($u)
-            set yb [expr {$cbot - 12.65 + 7.5 + 0.8 * [lsearch $bot_order $n]}]
-            set xs [expr {$mid + 2.0}]
-            wire m3 0.5 $xs [expr {$cbot - 0.1}] $xs $yb
-            via via2 $xs $yb
-            set xe $D(trunk,$n)
-            wire m2 0.3 $xs $yb $xe $yb
-            stack $xe $yb 2 4
+        set c [expr {$j - 1}]
+        foreach x $xm {
+            rect m4 [expr {$x - 0.5}] $ylast($c) [expr {$x + 0.5}] $ybase($j)
         }
     }
+
+    # trunks from their lowest track to their highest, the field's vss lines
+    # tied to the sheet at each channel's first line
+    foreach n $trunk_order {
+        set ylo [tcl::mathfunc::min {*}$drops($n)]
+        set yhi [tcl::mathfunc::max {*}$drops($n)]
+        wire m2 $w $D(trunk,$n) $ylo $D(trunk,$n) $yhi
+        set D(pin,$n) [list m2 $D(trunk,$n) $ylo]
+    }
+    set yf1 [expr {$ybase(0) - 1.0}]
+    set yf2 [expr {$ylast([expr {$nrow - 2}]) + 1.0}]
+    for {set k 0} {$k <= $nf} {incr k 2} {
+        rect m2 [expr {$xf($k) - $w / 2.0}] $yf1 [expr {$xf($k) + $w / 2.0}] $yf2
+        for {set c 0} {$c < $nrow - 1} {incr c} { via via2 $xf($k) $ybase($c) }
+    }
+
+    # vss trunks at the west and east edges, tied to the frames
+    foreach x [list $xv $xw] {
+        wire m4 2.0 $x [expr {$y0 - 1.0}] $x [expr {$ytop + 1.0}]
+    }
+    for {set j 0} {$j < $nrow} {incr j} {
+        set y [expr {$Y($j) + $s / 2.0}]
+        via via3 [expr {$xv + 0.4}] $y
+        via via3 [expr {$xw - 0.4}] $y
+    }
+    set D(cap,vl) $xv
+    set D(cap,yb) [expr {$y0 - 1.0}]
 }
 
 # ---------------------------------------------------------------- OTA
@@ -925,7 +1102,7 @@ proc pin {name layer x y} {
     port make
 }
 foreach n {ap bp cp dp ep fp an bn cn dn en fn} {
-    pin $n m4 $D(trunk,$n) [expr {$D(cap,tb) + 0.5}]
+    pin $n {*}$D(pin,$n)
 }
 pin xp   m3 $D(xp,x) $D(xp,y)
 pin xn   m3 $D(xn,x) $D(xn,y)

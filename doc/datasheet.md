@@ -98,10 +98,24 @@ device generators and explicit wires, and `make layout` writes build/layout/core
 capacitor array lies above the OTA and the CMFB. Its 24 units of C1, C2 and C3 (12.35 µm
 cap_mim_m3_1, four a capacitor) form a 6 × 4 common-centroid block in which every capacitor has
 one unit in each row, its p and n units side by side, and the column centroid in the middle. A
-ring of 24 dummy units, both plates on vss, surrounds it. Top plates leave in metal4 and bottom
-plates in metal3, on tracks between the rows, to one trunk per plate at the array's sides, p
-side left and n side right. In the OTA the matched pairs stand side by side (M3|M4, M5|M6,
-M7|M8, M9|M10) and the input pair is a cross-coupled quad of two-finger halves.
+ring of 24 dummy units, both plates on vss, surrounds it. In the OTA the matched pairs stand
+side by side (M3|M4, M5|M6, M7|M8, M9|M10) and the input pair is a cross-coupled quad of
+two-finger halves.
+
+The converter's result follows from charge on plates that float in some phases, so no plate
+may couple to a plate of another capacitor, and every plate is shielded. Each signal unit sits
+in a window of a vss frame of metal3 (the bottom-plate metal) 1.35 µm clear of its capm, and a
+metal4 vss line stands in every column gap. The dummies lie inside the frame. The block is
+split between its third and fourth columns by a field of twelve metal2 trunks, one per plate,
+with a vss line between any two. The channels between the rows carry the top plates of the row
+below and the bottom plates of the row above to the field, on metal4 tracks that each run
+between two metal4 vss lines. On each side of the field the tracks of a row nest, the unit
+nearest the field on the track nearest its row, so that a stub crosses only vss lines, which
+are broken around it. A metal3 vss sheet lies between the tracks and the trunks where they
+cross in the field. The channels themselves hold no metal3, because a plate's capacitance to
+vss loads Y or X and moves the residue: with a metal3 sheet under every track each plate had
+105–127 fF to vss, and ref_err at tt (below) was −0.10 mV. C2, whose top plate d is the most
+sensitive to that load, sits next to the field and has the shortest tracks.
 
 The CMFB is a separate procedure of the script and lies east of the OTA, inside the array's
 width. Its phase drivers stand in a row at the bottom under a channel of their own. The
@@ -120,9 +134,30 @@ doc/plots/core_layout.py).
 |---|---|
 | DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
 | LVS, Magic extraction against build/xschem/core.spice | 73 devices and 25 ports match |
-| area (bounding box) | 29 620 µm², 152.7 × 194.0 µm |
-| extracted wiring capacitance | 1459 fF |
-| planted layout fault (dummy rows' vss band onto the ap and an trunks) | caught by LVS |
+| area (bounding box) | 31 176 µm², 147.3 × 211.7 µm |
+| extracted wiring capacitance | 1657 fF |
+| planted layout fault (the vss line nearest each row drawn across the top plates' stubs) | caught by LVS |
+
+The plates' capacitances below are read from the netlist that `signoff extract
+signoff/okera_core.toml core` writes (Magic, capacitance only).
+
+| capacitance | extracted |
+|---|---|
+| between plates of different capacitors, or of the two sides (largest of the 60 pairs) | 0.023 fF (track ends facing across the field, such as bp–en and dp–ep) |
+| from xp or xn to any plate | none |
+| between the two plates of one capacitor, beside its MIM units | 53.5–53.6 fF |
+| from a plate to vss | 47 fF (dp, dn) to 79 fF (ap, fn) |
+
+With this extraction in the converter, the `xfer` bench of tests/crossings/crossings.toml
+(decisions set by the bench, `make xfer`) fits each cycle's error Y(k+1) − (2·Y(k) − d(k)·Vref)
+to an offset, a gain error and an error per decision (ref_err), and gives the largest single
+error (cycle_err).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_err (mV per decision) | +0.11 | +0.32 | +0.19 |
+| gain_err (%) | −0.109 | −0.108 | −0.096 |
+| cycle_err (mV) | 0.42 | 0.22 | 0.26 |
 
 The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
 clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +0.5 V.

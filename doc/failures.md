@@ -292,3 +292,35 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
 - Fix: the switch row's vss rail is moved down, 0.35 um clear of the ring bars. The gate via1
   and via2 of the CMFB's devices take their wider enclosure sideways (gatevia in
   layout/core.tcl).
+
+## Core layout: plates of different capacitors coupled by 5-17 fF (core)
+- Failed: the extracted core showed couplings between plates of different capacitors of
+  5-17 fF (dn-en 16.8 fF, dp-ep 15.8, bn-dn 9.2, bp-cp 8.6, bp-dp 8.1). With the extracted core
+  in the converter, xfer at tt gave a gain error of 0.6 % and +3.1 mV per decision, against
+  0.07 % and +0.3 mV with the schematic core.
+- Cause: the plates ran to their trunks side by side across the array, on metal3 and metal2
+  tracks at 1.0 and 0.8 um pitch, and the twelve trunks stood at 2 um pitch. Neighbouring
+  units of different capacitors faced each other 1.3 um apart with nothing between. A plate
+  that floats takes charge through such a coupling from a plate that moves.
+- Fix: every signal unit sits in a window of a metal3 vss frame with a metal4 vss line in each
+  column gap, and every track and trunk runs between vss lines of its own metal. The tracks of
+  a row nest towards their trunks, so that a stub crosses only vss lines, and a metal3 vss sheet
+  lies between tracks and trunks where they cross. The largest coupling between plates of
+  different capacitors is now 0.023 fF, and xp and xn couple to no plate. The dummy rows' band
+  of the earlier entry is gone, and the planted layout fault is now the vss line nearest each
+  row drawn across the top plates' stubs (tests/faults/stub_over_vss_line.patch).
+
+## Core layout: the shielded plates carried 105-127 fF to vss (core)
+- Failed: the first shielded drawing, with a metal3 vss sheet under every channel and the p and
+  n trunks at the array's sides, had no plate coupling, but xfer at tt gave -0.10 mV per
+  decision, -0.081 % and a largest cycle error of 0.54 mV.
+- Cause: each plate had 105-127 fF to vss, mostly from its tracks over the sheet and between
+  vss lines 0.4 um away. Removing those capacitors from that netlist gave +0.31 mV and -0.074 %.
+  Removing b's alone moved the figure per decision by +0.05 mV, e's alone not at all and the
+  bottom plates' by +0.16 mV, which leaves about +0.19 mV to d, the plate on Y while C2 takes
+  its charge in P2.
+- Fix: no metal3 in the channels, metal4 tracks 0.8 um from their vss lines, and the trunks in
+  a field in the middle of the block, next to C2's units. Each plate now has 47 fF (d) to
+  79 fF (ap, fn) to vss. xfer gives +0.11 / +0.32 / +0.19 mV per decision, -0.109 / -0.108 /
+  -0.096 % and a largest cycle error of 0.42 / 0.22 / 0.26 mV at tt / ss_cold / ff_hot. Without
+  the plates' capacitance to vss the same netlist gives +0.30 mV, -0.075 % and 0.29 mV at tt.
