@@ -49,7 +49,7 @@ clean:
 -include layout/layout.mk
 
 # ---------------------------------------------------------------- runs outside CI
-# Step-control reference: conv with a tight step (gear, reltol 1e-4, 5 ns maximum step) beside
+# Step-control reference: conv with a tight step (gear, trtol 1, reltol 1e-4, 5 ns maximum step) beside
 # conv as CI runs it, at tt and ss_cold, compared word by word and strobe by strobe.
 REF_CORNERS := tt,ss_cold
 .PHONY: reference xfer ramp blocks crossings
@@ -65,9 +65,10 @@ reference: all build/reference/conv_ref.sp
 # The reference deck is conv with only its step control changed.
 build/reference/conv_ref.sp: benches/conv.sp
 	@mkdir -p $(@D)
-	sed -e 's#\.\./spice/#../../spice/#' \
+	sed -e 's#\.\./spice/#../../spice/#' -e 's#^set xtrtol=2$$#set xtrtol=1#' \
 	    -e 's#^\.tran 20n \([0-9a-z.]*\) 0 200n$$#.option method=gear reltol=1e-4\n.tran 20n \1 0 5n#' $< > $@
-	@grep -q '^\.tran 20n [0-9a-z.]* 0 5n$$' $@ || { echo "conv.sp has no .tran line to tighten"; rm -f $@; exit 1; }
+	@grep -q '^\.tran 20n [0-9a-z.]* 0 5n$$' $@ && grep -q '^set xtrtol=1$$' $@ || \
+	  { echo "conv.sp has no step control to tighten"; rm -f $@; exit 1; }
 
 # The loop's residue transfer with decisions set by the bench, at the three corners.
 xfer: all

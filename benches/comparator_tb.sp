@@ -141,8 +141,8 @@ save v(vdda) v(clk) v(mcflag) v(outph) v(outnh) v(outpl) v(outnl) v(outpm) v(out
 * Run 0 is the bench's own: gear with trtol 1 and reltol 1e-4 follows the latch's
 * regeneration (tens of ps), where the default error control let the integrator hold the
 * latch at balance. Run 1 is the reference, 10 ps steps at most. Runs 2 and 3 are the
-* converter decks' step control, 200 ns maximum step at ngspice's trtol for decks with
-* XSPICE devices (1), trapezoidal and gear. Each run's held outputs (at S_k + 0.45, 0.55 and
+* converter decks' step controls, trapezoidal with a 200 ns maximum step at trtol 1 (ngspice's
+* own for decks with XSPICE devices) and at trtol 2 (the converter decks' choice). Each run's held outputs (at S_k + 0.45, 0.55 and
 * 0.95 us) and the resolution of each evaluation (lp or ln above vdd/2 within 40 ns of the
 * strobe) are kept for the comparison with the reference. The reference takes about 25 of
 * the bench's 30 minutes at a corner; a mismatch sample runs run 0 alone.
@@ -181,7 +181,7 @@ while run lt 4
     tran 20n 18.2u 0 200n
   end
   if run eq 3
-    option method=gear trtol=1 reltol=1e-3
+    option method=trap trtol=2 reltol=1e-3
     tran 20n 18.2u 0 200n
   end
   set runplot = $curplot
@@ -481,20 +481,20 @@ if mcf lt 0.5
       echo "steps_ref = $&steps_ref"
     end
     if r eq 2
-      let n_wrong_conv_trap = n_wrong_run[2]
-      echo "n_wrong_conv_trap = $&n_wrong_conv_trap"
-      echo "n_diff_conv_trap = $&nd_r"
-      echo "n_unres_conv_trap = $&nu_r"
-      let steps_conv_trap = steps_run[2]
-      echo "steps_conv_trap = $&steps_conv_trap"
+      let n_wrong_conv_trtol1 = n_wrong_run[2]
+      echo "n_wrong_conv_trtol1 = $&n_wrong_conv_trtol1"
+      echo "n_diff_conv_trtol1 = $&nd_r"
+      echo "n_unres_conv_trtol1 = $&nu_r"
+      let steps_conv_trtol1 = steps_run[2]
+      echo "steps_conv_trtol1 = $&steps_conv_trtol1"
     end
     if r eq 3
-      let n_wrong_conv_gear = n_wrong_run[3]
-      echo "n_wrong_conv_gear = $&n_wrong_conv_gear"
-      echo "n_diff_conv_gear = $&nd_r"
-      echo "n_unres_conv_gear = $&nu_r"
-      let steps_conv_gear = steps_run[3]
-      echo "steps_conv_gear = $&steps_conv_gear"
+      let n_wrong_conv_trtol2 = n_wrong_run[3]
+      echo "n_wrong_conv_trtol2 = $&n_wrong_conv_trtol2"
+      echo "n_diff_conv_trtol2 = $&nd_r"
+      echo "n_unres_conv_trtol2 = $&nu_r"
+      let steps_conv_trtol2 = steps_run[3]
+      echo "steps_conv_trtol2 = $&steps_conv_trtol2"
     end
     let r = r + 1
   end

@@ -63,6 +63,9 @@ xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 
 .control
 set num_threads=1
+* trtol 2 in place of the XSPICE default 1: the same decisions and codes as a gear run with
+* reltol 1e-4 and a 5 ns step (make reference), with 30 % fewer time points
+set xtrtol=2
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy clk vdda i(vdda)
 + xdut.xana.yp xdut.xana.yn xdut.cmp_hi xdut.cmp_lo xdut.sw_cmpclk xdut.sw_brp xdut.sw_brc xdut.sw_brn
 + xdut.xana.xsfcp.enbuf xdut.xana.xseyp.enbuf xdut.xana.xsbyp.enbuf xdut.xana.xsdcp.enbuf

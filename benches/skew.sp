@@ -81,6 +81,7 @@ xsk3 b_ep b_fp sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1
 
 .control
 set num_threads=1
+set xtrtol=2
 save a_c0 a_c1 a_c2 a_c3 a_c4 a_c5 a_c6 a_c7 a_c8 a_c9 a_cch a_cvalid
 + b_c0 b_c1 b_c2 b_c3 b_c4 b_c5 b_c6 b_c7 b_c8 b_c9 b_cch b_cvalid
 + a_sw_cmpclk a_sw_brp a_sw_brc a_sw_brn a_cmp_hi b_sw_cmpclk b_sw_brp b_sw_brc b_sw_brn b_cmp_hi

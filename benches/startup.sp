@@ -50,11 +50,11 @@ cwstp xdut.xana.xcore.x2.stp   0 1f
 cwstn xdut.xana.xcore.x2.stn   0 1f
 cwfb  xdut.xana.xcore.vcmfb    0 2f
 
-.options klu
 .tran 50n 70u 0 200n
 
 .control
 set num_threads=1
+set xtrtol=2
 save xdut.xana.yp xdut.xana.yn xdut.xana.xcore.vcmfb xdut.xana.vbn
 run
 linearize xdut.xana.yp xdut.xana.yn xdut.xana.xcore.vcmfb xdut.xana.vbn

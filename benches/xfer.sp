@@ -71,6 +71,7 @@ xana in0p in0n in1p in1n vrefp vrefn vcm iref
 
 .control
 set num_threads=1
+set xtrtol=2
 save cvalid sw_cmpclk sw_brp sw_brc sw_brn set_hi vdda vddd xana.yp xana.yn
 + xana.xcmphi.lp xana.xcmphi.ln xana.xcmplo.lp xana.xcmplo.ln
 run

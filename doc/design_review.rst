@@ -1,0 +1,204 @@
+OKERA design review
+===================
+
+Every finding of the reviews of OKERA's plan is kept here with its failing case, severity,
+fix, and the test or run that shows it handled. Reviewers worked from the specification and the
+plan alone. Severity: *blocks* a row of the specification, *degrades* a figure, or *minor*.
+A finding whose fix waits for a later part names that part, which stands on signoff/pending too.
+
+1. First review of the plan
+---------------------------
+
+The first review read the plan before any circuit existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A three-level last decision put every code edge 1/4 LSB early (12 % level: x = 122.38,
+       code 123)
+     - blocks
+     - Cycle 10 is a sign decision on cmpref's mid tap; code = (sum d_k 2^(10-k) + s + 1023)/2
+     - ``seq``: zero error at mid-scale and the four levels, code = floor(Vin/LSB) + 512 on
+       0.05 LSB ramps (seq_fail = 0); ``make ramp`` on transistors
+   * - R2
+     - Phase margin and settling shown in P1 only, the slowest loop
+     - blocks
+     - Margin of IDLE/S, P1, P2, P3 and the CMFB loop; settling of each phase
+     - ``ota_loop`` (ota_pm) and ``settle`` at three corners
+   * - R3
+     - Decision registered where the comparator resets; kickback sampled by C3
+     - blocks
+     - Preamplifier, >= 2 ns strobe delay in the comparator, SR hold latch, registered at the
+       next falling edge, reference enables from flops
+     - ``comparator_tb`` (strobe delay at eight corners); ``conv`` dec_mismatch = 0
+   * - R4
+     - Bottom-plate order left to driver skew
+     - degrades
+     - Order made in logic (half a clock) and by delay cells (one edge)
+     - ``conv`` bp_*_ns at every corner; ``seq`` edge assertions
+   * - R5
+     - The OTA runs open loop in every 500 ns gap
+     - degrades
+     - Gap short yy, Yp to Yn, from R + 19-26 ns to F
+     - ``conv`` gap_y_mv; ``settle`` starts each phase from the gap state
+   * - R6
+     - No IDLE or reset state; CMFB phases stopped in reset
+     - blocks
+     - IDLE row, entered by rst_n and after each word; cm1/cm2 free-running
+     - ``seq`` reset test (seq_unknown); ``startup``
+   * - R7
+     - Static budget did not close with whole codes and 66 dB
+     - degrades
+     - Per-level budget; A0 >= 78 dB at tt
+     - the model's sweep of A0 (model, pending); ``xfer`` prints the finite-gain terms
+   * - R8
+     - Noise samplings not counted
+     - degrades
+     - Noise table; each sampling in the model
+     - the model (pending)
+   * - R9
+     - CI time did not close
+     - degrades
+     - Frames back to back, codes and currents saved, KLU for the converter decks
+     - ``.ci/run`` prints its wall and CPU time
+   * - R10
+     - Offset per cycle misstated
+     - minor
+     - Corrected to 2 Vos per cycle, about 3 Vos at mid-scale
+     - the model against ``conv`` offset_lsb (pending)
+
+2. Review of the first converter
+--------------------------------
+
+The same questions were put to the first transistor converter. S1-S3 came from reading the
+netlists; R11-R19 from reading them beside one held-out conversion and three step-control runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - A switch that disturbs a sample opened on the edge that fixes it
+     - degrades
+     - Delay cells order each edge (plan, Timing)
+     - ``conv`` bp_*_ns
+   * - S2
+     - start had no synchroniser
+     - blocks
+     - Two flops and an edge detector; latency 2-3 clocks
+     - ``seq`` starts at seven phases of the clock
+   * - S3
+     - ``conv`` tested two levels a channel
+     - degrades
+     - Five frames: each channel converts mid-scale and the four levels
+     - ``conv`` err_lsb over eight results
+   * - R11
+     - trtol 7 let the StrongARM sit at balance: a held-out level read 21 LSB low, mismatch
+       sample 2 read 394 LSB off
+     - blocks
+     - Converter decks at the simulator's own trtol 1, KLU; ``make reference`` compares them
+       with gear, reltol 1e-4 and a 5 ns step
+     - rows conv_unresolved, conv_wrong_decisions, mismatch_unresolved,
+       mismatch_wrong_decisions, skew_unresolved, skew_wrong_decisions (all 0);
+       ``comparator_tb`` against a 10 ps reference; ``make reference``
+   * - R12
+     - An unresolved evaluation kept any old decision
+     - blocks
+     - Hold latch preset to the inner state at each strobe; comparator lo with its inputs and
+       outputs exchanged
+     - ``comparator_tb`` held cases at eight corners and 16 seeds
+   * - R13
+     - The CMFB's own switch charge held the output CM 8-13 mV off vcm
+     - blocks
+     - Half-size dummy on vcmfb, equal top switches, bottom-plate switches 0.5 ns late, CS of
+       four units
+     - ``startup`` cm_static_mv and vcmfb_vbn_mv at every corner and crossing
+   * - R14
+     - No gap short after the sign strobe
+     - degrades
+     - yy through clock 30
+     - ``seq`` (yy in clocks 2-30); ``skew`` at ff_hot
+   * - R15
+     - m= on 31 instances of the project's own subcircuits
+     - degrades
+     - tgate sized by a parameter n; symbols pass no m
+     - ``cells_tb`` prints the resistance of each size at every corner
+   * - R16
+     - ``settle`` did not step P2 at its worst; its tolerance did not resolve 0.25 LSB
+     - degrades
+     - P1 and P3 from +0.49 V, P2 from V just above Vref/4 with d = +1; reltol 1e-4
+     - ``settle`` prints step_p1_mv, step_p2_mv, step_p3_mv beside t_settle_ns_1..3
+   * - R17
+     - A reset joined vrefp to vcm for 3.6 ns
+     - minor
+     - brc breaks and makes one delay after brp and brn
+     - read from okera.spice; aC/aX and fC/fX still overlap on reset (T5)
+   * - R18
+     - The bias cascode MNAC left saturation at ss_cold
+     - degrades
+     - R1 31 um
+     - ``bias_tb`` margins at every corner and crossing
+   * - R19
+     - aX and ref(d) opened together: -d*3.7 mV a decision, 3 LSB at 12 % and 88 %
+     - blocks
+     - ref(d) after aX; then the rest found: X's own charge and cX's charge share followed
+       d and the residue, fixed by the X equaliser xx and a slow cX edge; plate coupling in
+       the drawn core removed by shielding
+     - ``xfer`` ref_err_mv, gain_err_pct, cycle_err_mv at three corners; ``conv``
+       cycle_err_mv
+
+3. Review of this revision
+--------------------------
+
+The revision added the X equaliser, the dly cell and the new break order, brc's reset order,
+the tgate size parameter, the new CMFB and the comparator's preset. One reviewer worked the
+changed plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - P2 began with C2 in the loop while plate b floated (dY at F, ref(d) two delays later),
+       a state with a higher crossover than any measured
+     - degrades
+     - dY makes with ref(d), through the same two delays; brc one delay later
+     - read from okera.spice; ``ota_loop`` margins unchanged
+   * - T2
+     - xx, made at R and broken at F, was missing from the phase table and conflict list
+     - degrades
+     - The ``seq`` bench checks xx's clocks (3k+1, 3k+2), its edges, and that it is never on
+       with xy, ax, cx or fx
+     - ``seq``; an xx planted in clock 2 by hand was reported
+   * - T3
+     - brc read as breaking at R, before cX is open
+     - degrades
+     - brc breaks three delays after R, after cX and with ref(d)
+     - read from okera.spice
+   * - T4
+     - The settling budget did not count the make delays at the start of a phase
+     - minor
+     - ``settle`` times from F with the real delays
+     - ``settle`` at three corners
+   * - T5
+     - On reset aC closes while aX still breaks, and fC while fX breaks
+     - minor
+     - None: the state is being discarded and no reference joins another
+     - listed here
