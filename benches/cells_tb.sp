@@ -2,8 +2,9 @@
 *
 * tgate: on-resistance of each size used (n = 1, 2, 4, 6) with its plates at 0.5, 0.9 and 1.3 V,
 * from 10 uA forced through it; ron_nN_kohm is the largest of the three.
-* brkdly: delay of the falling (break) edge, about 3 ns; mkdly: delay of the rising (make)
-* edge, about 20 ns; each loaded as in the converter (a tgate of six units, or two).
+* dly: delay of each edge, about 3.6 ns; mkdly: delay of the rising (make) edge, about 20 ns;
+* each loaded as in the converter (a tgate of six units, or two). The slow switch (cx, driver
+* at L = 2 um): time from its enable's fall until both its gates are within 0.25 V of off.
 * cmpref: each tap against its ideal fraction of vrefp - vrefn, in mV.
 .include ../spice/okera.spice
 
@@ -57,7 +58,7 @@ i6c 0 a6c {iron}
 * ---------------------------------------------------------------- delay cells
 vin din_s 0 pulse(0 {vdd} 20n 0.1n 0.1n 100n 200n)
 rin din_s din 500
-xbrk din dbrk vdda 0 brkdly
+xdly din dbrk vdda 0 dly
 xbrkl pa pb dbrk vdda 0 tgate n=6
 cbrk dbrk 0 15f
 xmk din dmk vdda 0 mkdly
@@ -70,11 +71,8 @@ rqb qb 0 1meg
 
 * ---------------------------------------------------------------- slow switch edges
 xslow2 sa2 sb2 din vdda 0 tgate n=6 ld=2
-xslow4 sa4 sb4 din vdda 0 tgate n=6 ld=4
 rsa2 sa2 0 1meg
 rsb2 sb2 0 1meg
-rsa4 sa4 0 1meg
-rsb4 sb4 0 1meg
 
 * ---------------------------------------------------------------- reference ladder
 xref vrefp vrefn th_hi th_mid th_lo 0 cmpref
@@ -114,20 +112,19 @@ let vh = v(vdda)[0]/2
 meas tran tin_r when v(din)=$&vh rise=1
 meas tran tin_f when v(din)=$&vh fall=1
 meas tran tbrk_f when v(dbrk)=$&vh fall=1
+meas tran tbrk_r when v(dbrk)=$&vh rise=1
 meas tran tmk_r when v(dmk)=$&vh rise=1
 let voff = 0.25
 let von = v(vdda)[0] - 0.25
 meas tran ts2_n when v(xslow2.enbuf)=$&voff fall=1
 meas tran ts2_p when v(xslow2.enb)=$&von rise=1
-meas tran ts4_n when v(xslow4.enbuf)=$&voff fall=1
-meas tran ts4_p when v(xslow4.enb)=$&von rise=1
 meas tran tm2_n when v(xslow2.enbuf)=$&voff rise=1
 let slow2_off_ns = (max(ts2_n, ts2_p) - tin_f)*1e9
-let slow4_off_ns = (max(ts4_n, ts4_p) - tin_f)*1e9
 let slow2_on_ns = (tm2_n - tin_r)*1e9
-print slow2_off_ns slow4_off_ns slow2_on_ns
-let brkdly_ns = (tbrk_f - tin_f)*1e9
+print slow2_off_ns slow2_on_ns
+let dly_fall_ns = (tbrk_f - tin_f)*1e9
+let dly_rise_ns = (tbrk_r - tin_r)*1e9
 let mkdly_ns = (tmk_r - tin_r)*1e9
-print brkdly_ns mkdly_ns
+print dly_rise_ns dly_fall_ns mkdly_ns
 .endc
 .end

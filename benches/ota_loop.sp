@@ -129,7 +129,8 @@ xdbrn1 sw_brn e1_brn vdda vss dly
 xdbrn2 e1_brn e_brn  vdda vss dly
 xdbrc1 sw_brc e1_brc vdda vss dly
 xdbrc2 e1_brc e2_brc vdda vss dly
-xdbrc3 e2_brc e_brc  vdda vss dly
+xdbrc3 e2_brc e3_brc vdda vss dly
+xdbrc4 e3_brc e_brc  vdda vss dly
 xddy1  sw_dy  e1_dy  vdda vss dly
 xddy2  e1_dy  e_dy   vdda vss dly
 xmcx   sw_cx  e_cx   vdda vss mkdly
@@ -238,6 +239,7 @@ cwb1p e1_brp vss 3f
 cwb1c e1_brc vss 3f
 cwb1n e1_brn vss 3f
 cwb2c e2_brc vss 3f
+cwb3c e3_brc vss 3f
 cwd1 e1_dy vss 3f
 
 * ---- injection at the breaks (bench, to measure): Vi in series, forward (+) side on the

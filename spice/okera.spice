@@ -6,7 +6,7 @@
 * each line. Plate switches that must open after their capacitor's constant-potential
 * switch are ordered by delay cells at each rising edge:
 *   end of P1  fc, then by and dc                   (dly, 3.1-4.6 ns)
-*   end of P2  cx (slow edge), then ax and ref(d)   (two dly, 6-9 ns; brc three)
+*   end of P2  cx (slow edge), then ax and ref(d)   (two dly, 5-10 ns; brc four)
 *   end of P3  ac, then fx                          (dly)
 * Switch sizes are in tgate units (1/0.15 um NMOS with 2/0.35 um PMOS, 2.7 kOhm at 0.9 V at
 * tt, 11 kOhm at ss_cold, where mid-supply is hardest to pass).
@@ -104,10 +104,12 @@ xdbrp1 sw_brp e1_brp vdda vss dly
 xdbrp2 e1_brp e_brp  vdda vss dly
 xdbrn1 sw_brn e1_brn vdda vss dly
 xdbrn2 e1_brn e_brn  vdda vss dly
-* brc one dly later than brp and brn: a reset closes it while they still break
+* brc two dly later than brp and brn: a reset closes it while they still break, and dly makes
+* faster than it breaks (1.7 against 2.5 ns at ff and -40 C)
 xdbrc1 sw_brc e1_brc vdda vss dly
 xdbrc2 e1_brc e2_brc vdda vss dly
-xdbrc3 e2_brc e_brc  vdda vss dly
+xdbrc3 e2_brc e3_brc vdda vss dly
+xdbrc4 e3_brc e_brc  vdda vss dly
 * dy makes with ref(d), so that P2 never runs with C2 in the loop and plate b floating
 xddy1  sw_dy  e1_dy  vdda vss dly
 xddy2  e1_dy  e_dy   vdda vss dly
@@ -207,6 +209,7 @@ cwb1p e1_brp   vss 3f
 cwb1c e1_brc   vss 3f
 cwb1n e1_brn   vss 3f
 cwb2c e2_brc   vss 3f
+cwb3c e3_brc   vss 3f
 cwd1  e1_dy    vss 3f
 * comparator reference nets and outputs: about 100 um each
 cwrhp rhp      vss 10f
