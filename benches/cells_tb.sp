@@ -2,8 +2,8 @@
 *
 * tgate: on-resistance of each size used (n = 1, 2, 4, 6) with its plates at 0.5, 0.9 and 1.3 V,
 * from 10 uA forced through it; ron_nN_kohm is the largest of the three.
-* dly: delay of each edge, about 3.6 ns; mkdly: delay of the rising (make) edge, about 20 ns;
-* each loaded as in the converter (a tgate of six units, or two). The slow switch (cx, driver
+* dly: delay of each edge at l = 2, 3 and 5 um; mkdly: delay of the rising (make) edge, about
+* 20 ns; each loaded as in the converter (a tgate of six units, or two). The slow switch (cx, driver
 * at L = 2 um): time from its enable's fall until both its gates are within 0.25 V of off.
 * cmpref: each tap against its ideal fraction of vrefp - vrefn, in mV.
 .include ../spice/okera.spice
@@ -59,6 +59,16 @@ i6c 0 a6c {iron}
 vin din_s 0 pulse(0 {vdd} 20n 0.1n 0.1n 100n 200n)
 rin din_s din 500
 xdly din dbrk vdda 0 dly
+xdl3 din dl3 vdda 0 dly l=3
+xdl5 din dl5 vdda 0 dly l=5
+xdl3l pc pd dl3 vdda 0 tgate n=6
+xdl5l pe pf dl5 vdda 0 tgate n=4
+cdl3 dl3 0 15f
+cdl5 dl5 0 15f
+rpc pc 0 1meg
+rpd pd 0 1meg
+rpe pe 0 1meg
+rpf pf 0 1meg
 xbrkl pa pb dbrk vdda 0 tgate n=6
 cbrk dbrk 0 15f
 xmk din dmk vdda 0 mkdly
@@ -122,9 +132,17 @@ meas tran tm2_n when v(xslow2.enbuf)=$&voff rise=1
 let slow2_off_ns = (max(ts2_n, ts2_p) - tin_f)*1e9
 let slow2_on_ns = (tm2_n - tin_r)*1e9
 print slow2_off_ns slow2_on_ns
+meas tran t3f when v(dl3)=$&vh fall=1
+meas tran t3r when v(dl3)=$&vh rise=1
+meas tran t5f when v(dl5)=$&vh fall=1
+meas tran t5r when v(dl5)=$&vh rise=1
+let dly3_fall_ns = (t3f - tin_f)*1e9
+let dly3_rise_ns = (t3r - tin_r)*1e9
+let dly5_fall_ns = (t5f - tin_f)*1e9
+let dly5_rise_ns = (t5r - tin_r)*1e9
 let dly_fall_ns = (tbrk_f - tin_f)*1e9
 let dly_rise_ns = (tbrk_r - tin_r)*1e9
 let mkdly_ns = (tmk_r - tin_r)*1e9
-print dly_rise_ns dly_fall_ns mkdly_ns
+print dly_rise_ns dly_fall_ns dly3_rise_ns dly3_fall_ns dly5_rise_ns dly5_fall_ns mkdly_ns
 .endc
 .end

@@ -68,9 +68,9 @@ set num_threads=1
 set xtrtol=2
 save c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy clk vdda i(vdda)
 + xdut.xana.yp xdut.xana.yn xdut.cmp_hi xdut.cmp_lo xdut.sw_cmpclk xdut.sw_brp xdut.sw_brc xdut.sw_brn
-+ xdut.xana.xsfcp.enbuf xdut.xana.xseyp.enbuf xdut.xana.xsbyp.enbuf xdut.xana.xsdcp.enbuf
-+ xdut.xana.xscxp.enbuf xdut.xana.xsdyp.enbuf xdut.xana.xsaxp.enbuf xdut.xana.xsacp.enbuf
-+ xdut.xana.xsfxp.enbuf xdut.xana.xmux.x0p.enbuf xdut.xana.xsbrcp.enbuf vddd
++ xdut.xana.xsfc.enbuf xdut.xana.xsey.enbuf xdut.xana.xsby.enbuf xdut.xana.xsdc.enbuf
++ xdut.xana.xscx.enbuf xdut.xana.xsdy.enbuf xdut.xana.xsax.enbuf xdut.xana.xsac.enbuf
++ xdut.xana.xsfx.enbuf xdut.xana.xmux.x0.enbuf xdut.xana.xsbrc.enbuf vddd
 + xdut.xana.xcmphi.lp xdut.xana.xcmphi.ln xdut.xana.xcmplo.lp xdut.xana.xcmplo.ln
 run
 
@@ -86,18 +86,18 @@ print power_mw
 * bottom-plate order in the first word: partner opening minus constant-potential opening; the
 * word is mid-scale, so cycle 1 takes d = 0 and brc breaks at the end of its P2
 meas tran tb1 when v(busy)=0.9 rise=1
-meas tran t_ac1 when v(xdut.xana.xsacp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_bm1 when v(xdut.xana.xmux.x0p.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_fc1 when v(xdut.xana.xsfcp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_ey1 when v(xdut.xana.xseyp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_by1 when v(xdut.xana.xsbyp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_dc1 when v(xdut.xana.xsdcp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_cx1 when v(xdut.xana.xscxp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_dy1 when v(xdut.xana.xsdyp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_ax1 when v(xdut.xana.xsaxp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_ac2 when v(xdut.xana.xsacp.enbuf)=0.9 fall=2 td=$&tb1
-meas tran t_fx1 when v(xdut.xana.xsfxp.enbuf)=0.9 fall=1 td=$&tb1
-meas tran t_brc2 when v(xdut.xana.xsbrcp.enbuf)=0.9 fall=2 td=$&tb1
+meas tran t_ac1 when v(xdut.xana.xsac.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_bm1 when v(xdut.xana.xmux.x0.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_fc1 when v(xdut.xana.xsfc.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_ey1 when v(xdut.xana.xsey.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_by1 when v(xdut.xana.xsby.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_dc1 when v(xdut.xana.xsdc.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_cx1 when v(xdut.xana.xscx.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_dy1 when v(xdut.xana.xsdy.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_ax1 when v(xdut.xana.xsax.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_ac2 when v(xdut.xana.xsac.enbuf)=0.9 fall=2 td=$&tb1
+meas tran t_fx1 when v(xdut.xana.xsfx.enbuf)=0.9 fall=1 td=$&tb1
+meas tran t_brc2 when v(xdut.xana.xsbrc.enbuf)=0.9 fall=2 td=$&tb1
 let bp_ac_bm_ns = (t_bm1 - t_ac1)*1e9
 let bp_fc_ey_ns = (t_ey1 - t_fc1)*1e9
 let bp_fc_by_ns = (t_by1 - t_fc1)*1e9

@@ -121,18 +121,11 @@ rsw_cmpclk s_cmpclk sw_cmpclk 500
 xdby   sw_by  e_by   vdda vss dly
 xddc   sw_dc  e_dc   vdda vss dly
 xdfx   sw_fx  e_fx   vdda vss dly
-xdax1  sw_ax  e1_ax  vdda vss dly
-xdax2  e1_ax  e_ax   vdda vss dly
-xdbrp1 sw_brp e1_brp vdda vss dly
-xdbrp2 e1_brp e_brp  vdda vss dly
-xdbrn1 sw_brn e1_brn vdda vss dly
-xdbrn2 e1_brn e_brn  vdda vss dly
-xdbrc1 sw_brc e1_brc vdda vss dly
-xdbrc2 e1_brc e2_brc vdda vss dly
-xdbrc3 e2_brc e3_brc vdda vss dly
-xdbrc4 e3_brc e_brc  vdda vss dly
-xddy1  sw_dy  e1_dy  vdda vss dly
-xddy2  e1_dy  e_dy   vdda vss dly
+xdax   sw_ax  e_ax   vdda vss dly l=3
+xdbrp  sw_brp e_brp  vdda vss dly l=3
+xdbrn  sw_brn e_brn  vdda vss dly l=3
+xdbrc  sw_brc e_brc  vdda vss dly l=5
+xddy   sw_dy  e_dy   vdda vss dly l=3
 xmcx   sw_cx  e_cx   vdda vss mkdly
 xmyy   sw_yy  e_yy   vdda vss mkdly
 xmxx   sw_xx  e_xx   vdda vss mkdly
@@ -160,34 +153,20 @@ cwdn dn vss 5f
 cwep ep vss 5f
 cwen en vss 5f
 
-* plate switches, p side; the X-side ones on xsp
-xsxyp xsp yp sw_xy vdda vss tgate n=2
-xsaxp ap xsp e_ax vdda vss tgate n=6
-xsacp ap vcm sw_ac vdda vss tgate n=2
-xsbyp bp yp e_by vdda vss tgate n=6
-xsbrpp bp vrefp e_brp vdda vss tgate n=4
-xsbrcp bp vcm e_brc vdda vss tgate n=4
-xsbrnp bp vrefn e_brn vdda vss tgate n=4
-xscxp cp xsp e_cx vdda vss tgate n=6 ld=2
-xsdyp dp yp e_dy vdda vss tgate n=6
-xsdcp dp vcm e_dc vdda vss tgate n=2
-xseyp ep yp sw_ey vdda vss tgate n=6
-xsfxp fp xsp e_fx vdda vss tgate n=6
-xsfcp fp vcm sw_fc vdda vss tgate n=2
-* n side, references crossed
-xsxyn xsn yn sw_xy vdda vss tgate n=2
-xsaxn an xsn e_ax vdda vss tgate n=6
-xsacn an vcm sw_ac vdda vss tgate n=2
-xsbyn bn yn e_by vdda vss tgate n=6
-xsbrpn bn vrefn e_brp vdda vss tgate n=4
-xsbrcn bn vcm e_brc vdda vss tgate n=4
-xsbrnn bn vrefp e_brn vdda vss tgate n=4
-xscxn cn xsn e_cx vdda vss tgate n=6 ld=2
-xsdyn dn yn e_dy vdda vss tgate n=6
-xsdcn dn vcm e_dc vdda vss tgate n=2
-xseyn en yn sw_ey vdda vss tgate n=6
-xsfxn fn xsn e_fx vdda vss tgate n=6
-xsfcn fn vcm sw_fc vdda vss tgate n=2
+* plate switches, the X-side ones on xsp and xsn; both sides of a pair on one driver
+xsxy  xsp yp    xsn yn    sw_xy vdda vss tgpair n=2
+xsax  ap xsp    an xsn    e_ax  vdda vss tgpair n=6
+xsac  ap vcm    an vcm    sw_ac vdda vss tgpair n=2
+xsby  bp yp     bn yn     e_by  vdda vss tgpair n=6
+xsbrp bp vrefp  bn vrefn  e_brp vdda vss tgpair n=4
+xsbrc bp vcm    bn vcm    e_brc vdda vss tgpair n=4
+xsbrn bp vrefn  bn vrefp  e_brn vdda vss tgpair n=4
+xscx  cp xsp    cn xsn    e_cx  vdda vss tgpair n=6 ld=2
+xsdy  dp yp     dn yn     e_dy  vdda vss tgpair n=6
+xsdc  dp vcm    dn vcm    e_dc  vdda vss tgpair n=2
+xsey  ep yp     en yn     sw_ey vdda vss tgpair n=6
+xsfx  fp xsp    fn xsn    e_fx  vdda vss tgpair n=6
+xsfc  fp vcm    fn vcm    sw_fc vdda vss tgpair n=2
 * gap short Yp-Yn and X equaliser (open here: they close only in the gaps between phases)
 xsyy yp yn e_yy vdda vss tgate n=2
 xsxx xsp xsn e_xx vdda vss tgate n=1
@@ -197,10 +176,8 @@ xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
 
 * comparators on Y and their references
 xref vrefp vrefn th_hi th_mid th_lo vss cmpref
-xshhp rhp th_hi  sw_hithh vdda vss tgate n=1
-xshhn rhn th_lo  sw_hithh vdda vss tgate n=1
-xsh0p rhp th_mid sw_hith0 vdda vss tgate n=1
-xsh0n rhn th_mid sw_hith0 vdda vss tgate n=1
+xshh rhp th_hi  rhn th_lo  sw_hithh vdda vss tgpair n=1
+xsh0 rhp th_mid rhn th_mid sw_hith0 vdda vss tgpair n=1
 xcmphi yp yn rhp rhn sw_cmpclk cmp_hi cmp_hib vbc1 vdda vss comparator
 * comparator lo takes its inputs and outputs exchanged, so that its preset state is cmp_lo = 1
 xcmplo yn yp th_hi th_lo sw_cmpclk cmp_lob cmp_lo vbc2 vdda vss comparator
@@ -234,13 +211,6 @@ cwchi cmp_hi vss 5f
 cwclo cmp_lo vss 5f
 cwyy e_yy vss 15f
 cwxx e_xx vss 15f
-cwa1 e1_ax vss 3f
-cwb1p e1_brp vss 3f
-cwb1c e1_brc vss 3f
-cwb1n e1_brn vss 3f
-cwb2c e2_brc vss 3f
-cwb3c e3_brc vss 3f
-cwd1 e1_dy vss 3f
 
 * ---- injection at the breaks (bench, to measure): Vi in series, forward (+) side on the
 * amplifier's input; Ii into the return side. Both are 0 at DC.

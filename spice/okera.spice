@@ -5,9 +5,11 @@
 * bridges with 100 ps edges and 500 Ohm, the output stage of the standard cell that drives
 * each line. Plate switches that must open after their capacitor's constant-potential
 * switch are ordered by delay cells at each rising edge:
-*   end of P1  fc, then by and dc                   (dly, 3.1-4.6 ns)
-*   end of P2  cx (slow edge), then ax and ref(d)   (two dly, 5-10 ns; brc four)
-*   end of P3  ac, then fx                          (dly)
+*   end of P1  fc, then by and dc                   (dly, l = 2 um)
+*   end of P2  cx (slow edge), then ax and ref(d)   (dly, l = 3 um; brc l = 5 um)
+*   end of P3  ac, then fx                          (dly, l = 2 um)
+* Each dly delays both edges, so the switches that join X at the falling edge make after the X
+* equaliser has opened. cells_tb gives every delay at every corner.
 * Switch sizes are in tgate units (1/0.15 um NMOS with 2/0.35 um PMOS, 2.7 kOhm at 0.9 V at
 * tt, 11 kOhm at ss_cold, where mid-supply is hardest to pass).
 .subckt okera in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
@@ -98,21 +100,14 @@ rcmpclk q_cmpclk sw_cmpclk 500
 xdby   sw_by  e_by   vdda vss dly
 xddc   sw_dc  e_dc   vdda vss dly
 xdfx   sw_fx  e_fx   vdda vss dly
-xdax1  sw_ax  e1_ax  vdda vss dly
-xdax2  e1_ax  e_ax   vdda vss dly
-xdbrp1 sw_brp e1_brp vdda vss dly
-xdbrp2 e1_brp e_brp  vdda vss dly
-xdbrn1 sw_brn e1_brn vdda vss dly
-xdbrn2 e1_brn e_brn  vdda vss dly
-* brc two dly later than brp and brn: a reset closes it while they still break, and dly makes
-* faster than it breaks (1.7 against 2.5 ns at ff and -40 C)
-xdbrc1 sw_brc e1_brc vdda vss dly
-xdbrc2 e1_brc e2_brc vdda vss dly
-xdbrc3 e2_brc e3_brc vdda vss dly
-xdbrc4 e3_brc e_brc  vdda vss dly
+xdax   sw_ax  e_ax   vdda vss dly l=3
+xdbrp  sw_brp e_brp  vdda vss dly l=3
+xdbrn  sw_brn e_brn  vdda vss dly l=3
+* brc makes after brp and brn break (dly makes faster than it breaks): a reset closes it while
+* they still break
+xdbrc  sw_brc e_brc  vdda vss dly l=5
 * dy makes with ref(d), so that P2 never runs with C2 in the loop and plate b floating
-xddy1  sw_dy  e1_dy  vdda vss dly
-xddy2  e1_dy  e_dy   vdda vss dly
+xddy   sw_dy  e_dy   vdda vss dly l=3
 * cx makes 19-26 ns late: xx must be open before any switch joins X at the falling edge
 xmcx   sw_cx  e_cx   vdda vss mkdly
 * gap short and X equaliser close once the comparators hold and X is joined to no plate
@@ -129,35 +124,22 @@ xcore xp xn yp yn ap an bp bn cp cn dp dn ep en fp fn sw_cm1 sw_cm2 vbn vbnc vbp
 * driver at L = 2 um, a 3-4 ns edge) so that the loop takes up its channel charge whatever the
 * residue; with a fast edge, the share left on C2 followed Y and set a 0.2 % gain error.
 * References 4 units (C1 settles to a new reference in the window at ss_cold); xy and the
-* constant-potential switches 2 units (they carry one plate's charge outside the loop).
-xsxyp  xp yp    sw_xy vdda vss tgate n=2
-xsaxp  ap xp    e_ax  vdda vss tgate n=6
-xsacp  ap vcm   sw_ac vdda vss tgate n=2
-xsbyp  bp yp    e_by  vdda vss tgate n=6
-xsbrpp bp vrefp e_brp vdda vss tgate n=4
-xsbrcp bp vcm   e_brc vdda vss tgate n=4
-xsbrnp bp vrefn e_brn vdda vss tgate n=4
-xscxp  cp xp    e_cx  vdda vss tgate n=6 ld=2
-xsdyp  dp yp    e_dy  vdda vss tgate n=6
-xsdcp  dp vcm   e_dc  vdda vss tgate n=2
-xseyp  ep yp    sw_ey vdda vss tgate n=6
-xsfxp  fp xp    e_fx  vdda vss tgate n=6
-xsfcp  fp vcm   sw_fc vdda vss tgate n=2
-
-* n side, references crossed
-xsxyn  xn yn    sw_xy vdda vss tgate n=2
-xsaxn  an xn    e_ax  vdda vss tgate n=6
-xsacn  an vcm   sw_ac vdda vss tgate n=2
-xsbyn  bn yn    e_by  vdda vss tgate n=6
-xsbrpn bn vrefn e_brp vdda vss tgate n=4
-xsbrcn bn vcm   e_brc vdda vss tgate n=4
-xsbrnn bn vrefp e_brn vdda vss tgate n=4
-xscxn  cn xn    e_cx  vdda vss tgate n=6 ld=2
-xsdyn  dn yn    e_dy  vdda vss tgate n=6
-xsdcn  dn vcm   e_dc  vdda vss tgate n=2
-xseyn  en yn    sw_ey vdda vss tgate n=6
-xsfxn  fn xn    e_fx  vdda vss tgate n=6
-xsfcn  fn vcm   sw_fc vdda vss tgate n=2
+* constant-potential switches 2 units (they carry one plate's charge outside the loop). The two
+* sides of each pair share one driver.
+*      side p          side n (references crossed)
+xsxy  xp yp    xn yn    sw_xy vdda vss tgpair n=2
+xsax  ap xp    an xn    e_ax  vdda vss tgpair n=6
+xsac  ap vcm   an vcm   sw_ac vdda vss tgpair n=2
+xsby  bp yp    bn yn    e_by  vdda vss tgpair n=6
+xsbrp bp vrefp bn vrefn e_brp vdda vss tgpair n=4
+xsbrc bp vcm   bn vcm   e_brc vdda vss tgpair n=4
+xsbrn bp vrefn bn vrefp e_brn vdda vss tgpair n=4
+xscx  cp xp    cn xn    e_cx  vdda vss tgpair n=6 ld=2
+xsdy  dp yp    dn yn    e_dy  vdda vss tgpair n=6
+xsdc  dp vcm   dn vcm   e_dc  vdda vss tgpair n=2
+xsey  ep yp    en yn    sw_ey vdda vss tgpair n=6
+xsfx  fp xp    fn xn    e_fx  vdda vss tgpair n=6
+xsfc  fp vcm   fn vcm   sw_fc vdda vss tgpair n=2
 
 * ---------------------------------------------------------------- gap short and X equaliser
 * yy holds Y's difference near zero in every conversion gap, so that the open-loop OTA does
@@ -173,10 +155,8 @@ xmux in0p in0n in1p in1n sw_bm0 sw_bm1 bp bn vdda vss mux2
 * ---------------------------------------------------------------- comparators
 xref vrefp vrefn th_hi th_mid th_lo vss cmpref
 * comparator hi: +Vref/4 in cycles 1-9, the mid tap on both inputs for cycle 10's sign
-xshhp rhp th_hi  sw_hithh vdda vss tgate n=1
-xshhn rhn th_lo  sw_hithh vdda vss tgate n=1
-xsh0p rhp th_mid sw_hith0 vdda vss tgate n=1
-xsh0n rhn th_mid sw_hith0 vdda vss tgate n=1
+xshh rhp th_hi  rhn th_lo  sw_hithh vdda vss tgpair n=1
+xsh0 rhp th_mid rhn th_mid sw_hith0 vdda vss tgpair n=1
 xcmphi yp yn rhp rhn sw_cmpclk cmp_hi cmp_hib vbc1 vdda vss comparator
 * comparator lo takes its inputs and outputs exchanged, so that its preset state is cmp_lo = 1
 xcmplo yn yp th_hi th_lo sw_cmpclk cmp_lob cmp_lo vbc2 vdda vss comparator
@@ -204,13 +184,6 @@ cwbm1 sw_bm1   vss 15f
 cwcc  sw_cmpclk vss 20f
 cwyy  e_yy     vss 15f
 cwxx  e_xx     vss 15f
-cwa1  e1_ax    vss 3f
-cwb1p e1_brp   vss 3f
-cwb1c e1_brc   vss 3f
-cwb1n e1_brn   vss 3f
-cwb2c e2_brc   vss 3f
-cwb3c e3_brc   vss 3f
-cwd1  e1_dy    vss 3f
 * comparator reference nets and outputs: about 100 um each
 cwrhp rhp      vss 10f
 cwrhn rhn      vss 10f
