@@ -1,4 +1,4 @@
-OKERA comparator_tb: design bench of comparator, cmpref and brkdly
+OKERA comparator_tb: design bench of comparator and cmpref
 * ----------------------------------------------------------------------------
 * comparator_tb.sp  comparator decisions, preset, offset and step control
 * ----------------------------------------------------------------------------
@@ -6,8 +6,6 @@ OKERA comparator_tb: design bench of comparator, cmpref and brkdly
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/cmpref.spice
-.include ../build/xschem/brkdly.spice
-.include ../build/xschem/tgate.spice
 
 * ---------------------------------------------------------------- supplies
 Vdd vdda 0 {vdd}
@@ -120,21 +118,13 @@ xfl xlo.lp fl xlo.ln vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8
 Vfh fh 0 pwl(0 0 15.1u 0 15.101u {vdd} 15.3u {vdd} 15.301u 0)
 Vfl fl 0 pwl(0 0 17.1u 0 17.101u {vdd} 17.3u {vdd} 17.301u 0)
 
-* ---------------------------------------------------------------- break delay
-* driven by clk, loaded by 8 tgate driver units and 10 fF of wire (estimate)
-xbd clk bdo vdda vss brkdly
-xtg ta tb bdo vdda vss tgate n=8
-Rta ta vss 100k
-Rtb tb vss 100k
-Cbd bdo vss 10f
-
 .control
 set num_threads=1
 save v(vdda) v(clk) v(mcflag) v(outph) v(outnh) v(outpl) v(outnl) v(outpm) v(outnm)
 + v(xhi.lp) v(xhi.ln) v(xlo.lp) v(xlo.ln) v(xmid.lp) v(xmid.ln)
 + v(xhi.clkdb) v(xlo.clkdb) v(xmid.clkdb) v(xhi.preb)
 + v(xhi.rpb) v(xlo.rpb) v(xmid.rpb)
-+ v(y1p) v(y1n) v(th_hi) v(th_mid) v(th_lo) v(vrefp) v(vrefn) v(bdo)
++ v(y1p) v(y1n) v(th_hi) v(th_mid) v(th_lo) v(vrefp) v(vrefn)
 + i(Vmh) i(Vml) i(Vmm) i(Vrp)
 
 * ---------------------------------------------------------------- step controls
@@ -269,20 +259,6 @@ while run lt 4
     let t_preset_ns = t_preset*1e9
     let preset_margin_ns = (t_clkdb - t_prebr)*1e9
 
-* brkdly
-    let brk_r = 1e-6
-    let brk_f = 1e-6
-    meas tran brk_r trig v(clk) val=$&h rise=2 targ v(bdo) val=$&h rise=2
-    meas tran brk_f trig v(clk) val=$&h fall=2 targ v(bdo) val=$&h fall=2
-    let brk_rise_ns = brk_r*1e9
-    let brk_fall_ns = brk_f*1e9
-    let l10 = 0.1*vddv
-    let l90 = 0.9*vddv
-    let e_r = 1e-6
-    let e_f = 1e-6
-    meas tran e_r trig v(bdo) val=$&l10 rise=2 targ v(bdo) val=$&l90 rise=2
-    meas tran e_f trig v(bdo) val=$&l90 fall=2 targ v(bdo) val=$&l10 fall=2
-    let brk_edge_ns = 1e9*((e_r gt e_f)*e_r + (e_r le e_f)*e_f)
 
 * ---------------------------------------------------------------- run 0: kickback
     let yd = v(y1p) - v(y1n)
@@ -349,9 +325,6 @@ while run lt 4
     echo "th_lo_v = $&th_lo_v"
     echo "i_ladder_ua = $&i_ladder_ua"
     echo "dref_uv = $&dref_uv"
-    echo "brk_rise_ns = $&brk_rise_ns"
-    echo "brk_fall_ns = $&brk_fall_ns"
-    echo "brk_edge_ns = $&brk_edge_ns"
     echo "held_split_mv = $&held_split_mv"
     echo "held_level_v = $&held_level_v"
   end
