@@ -50,8 +50,8 @@ clean:
 
 # ---------------------------------------------------------------- runs outside CI
 # Step-control reference: conv with a tight step (gear, trtol 1, reltol 1e-4, 5 ns maximum step) beside
-# conv as CI runs it, at tt and ss_cold, compared word by word and strobe by strobe.
-REF_CORNERS := tt,ss_cold
+# conv as CI runs it, at the three corners, compared word by word and strobe by strobe.
+REF_CORNERS := tt,ss_cold,ff_hot
 .PHONY: reference xfer ramp blocks crossings
 reference: all build/reference/conv_ref.sp
 	signoff sim tests/reference/reference.toml conv_ref --corner $(REF_CORNERS) --samples 0 \
@@ -83,7 +83,9 @@ ramp: all
 # specification's ranges allow.
 BLOCK_BENCHES := ota_ac ota_loop startup comparator_tb bias_tb cells_tb xfer
 CROSSINGS     := ss_hot,ff_cold,ff_hot_lv,ff_rchigh,ss_rclow
+# simulations at once for these two targets
+JOBS          ?= 3
 blocks: all
-	signoff sim tests/crossings/crossings.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 --out build/blocks
+	signoff sim tests/crossings/crossings.toml $(BLOCK_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/blocks
 crossings: all
-	signoff sim tests/crossings/crossings.toml $(BLOCK_BENCHES) settle --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim tests/crossings/crossings.toml $(BLOCK_BENCHES) settle --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings

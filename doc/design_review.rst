@@ -202,3 +202,88 @@ changed plan by hand.
      - minor
      - None: the state is being discarded and no reference joins another
      - listed here
+
+4. Review of the switch drivers, delay lengths and step control
+---------------------------------------------------------------
+
+This revision put both sides of every switch pair on one driver (tgpair), gave the delay cell a
+length parameter (2, 3 and 5 um), moved cx behind a make delay with a slow break edge, and set
+the converter decks' step control (trtol 2, chosen against ``make reference``). One reviewer
+worked the changed plan by hand with square-law charge estimates and ran no circuit. Where a
+finding rests on a reading of the plan that the design does not share, the answer says so and
+names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T6
+     - Read as running in the gap that ends P1 too (with ax and cx on), xx would carry by's
+       signal-dependent charge across X: about +11 mV on the next residue at Y = 0.5 V
+     - blocks (as read)
+     - None needed: xx runs only in the gaps that end P2 and P3 (the sequencer's clocks 3k+1 and
+       3k+2, with P1 in clock 3k-1); the plan's clock numbering was ambiguous and the datasheet's
+       timing table now names the phases
+     - ``seq`` fails any clock where xx is on with xy, ax, cx or fx; ``xfer`` cycle_err_mv and
+       gain_err_pct at three corners
+   * - T7
+     - cx behind mkdly starts P1's step 22-34 ns after F, which the plan's settling budget
+       (60 ns slewing plus 8.3 tau at 40 ns) does not hold
+     - degrades (budget)
+     - None in the circuit: the budget counts the make delay, tau <= (400 ns - t_make - 60 ns)
+       / 8.3; cx must make after xx has broken, which it does at F of the clock after P3
+     - ``settle`` times each phase from F with the real delays: 170 / 210 / 160 ns at tt /
+       ss_cold / ff_hot (limit 400)
+   * - T8
+     - With d = 0, dy makes at 4.6 ns and brc at 10.6 ns (tt), so P2 runs about 6 ns with C2 in
+       the loop and plate b floating; estimated crossover 5x P1's, about 56 degrees
+     - minor
+     - None this revision: the state lasts under one crossover period and brc must make after
+       brp and brn break on a reset (doc/failures.md); an interlock is the later fix
+     - ``conv`` and ``xfer`` convert d = 0 cycles with zero wrong decisions and the cycle errors
+       above; not run as its own loop configuration in ``ota_loop``
+   * - T9
+     - The strobe is bounded only from below; by breaks 2.6-4.4 ns after fc, so by's charge can
+       step X and move Y while the latch evaluates (margin estimated 0.4 ns at ff_hot)
+     - degrades
+     - None this revision: the registered decisions agree with Y read at R, before any switch
+       opens, at every corner and sample; a rule ordering by after the latch's decision is kept
+       as an open item of the timing
+     - rows conv_wrong_decisions, mismatch_wrong_decisions, skew_wrong_decisions (all 0);
+       ``comparator_tb`` at the five crossings
+   * - T10
+     - ey stays on until F in the gap after P1, so Y's open-loop run drags plate e and C3's
+       floating f
+     - minor
+     - None: the gap short yy holds Y's difference near zero in that gap
+     - ``conv`` gap_y_mv
+   * - T11
+     - yy "through clock 30" read as missing the gap after the sign strobe
+     - minor
+     - None: in the sequencer's numbering cycle 10's P1 is clock 29 and its gap is clock 30
+     - ``seq`` checks yy in clocks 2-30
+   * - T12
+     - On a reset the fast makes of ac, dc and fc overlap the delayed breaks of ax, dy and fx by
+       3.6-11 ns
+     - minor
+     - None: as T5, the state is discarded and each overlap joins X or Y only to vcm
+     - listed here
+   * - T13
+     - The reference run compared codes and decisions at two corners only, which does not show
+       a residue shift below one code
+     - degrades
+     - ``make reference`` also prints each strobe's residue difference referred to the input
+       (Y_k / 2^(k-1)) and the number of strobes compared, at tt, ss_cold and ff_hot
+     - ``make reference``: residue_diff_lsb 0.014 (tt) and 0.013 (ss_cold) over 100 strobes,
+       codes and decisions equal
+   * - T14
+     - The budget Ron <= 2 kOhm at ss_cold holds only for the 6-unit switches
+     - minor
+     - The budget applies to the loop switches; the others are sized by their own settling
+       (worst series RC 2.75 ns)
+     - ``cells_tb`` prints Ron of each size at every corner

@@ -35,12 +35,22 @@ if {[catch {
     foreach da $dec_a db $dec_b { if {[lindex $da 2] != [lindex $db 2]} { incr dec_diff } }
     set err_diff 0.0
     foreach ea $err_a eb $err_b { set err_diff [expr {max($err_diff, abs([lindex $ea 2] - [lindex $eb 2]))}] }
+    # residue differences also referred to the input: cycle k's residue carries 2^(k-1)
     set y_diff 0.0
-    foreach da $dec_a db $dec_b { set y_diff [expr {max($y_diff, abs([lindex $da 1] - [lindex $db 1]))}] }
+    set in_diff 0.0
+    set lsb [expr {2.0 * $okera::vref / 1024.0}]
+    foreach da $dec_a db $dec_b {
+        lassign $da cycle ya
+        set dy [expr {abs($ya - [lindex $db 1])}]
+        set y_diff [expr {max($y_diff, $dy)}]
+        set in_diff [expr {max($in_diff, $dy / (2.0 ** ($cycle - 1)) / $lsb)}]
+    }
 
     puts "code_diff_lsb = $code_diff"
     puts "decision_diff = $dec_diff"
+    puts "strobes_compared = [llength $dec_a]"
     puts [format "residue_diff_mv = %.4f" [expr {$y_diff * 1e3}]]
+    puts [format "residue_diff_lsb = %.4f" $in_diff]
     puts [format "cycle_err_diff_mv = %.4f" [expr {$err_diff * 1e3}]]
 } msg]} {
     fail $msg

@@ -59,8 +59,9 @@ for {set i 0} {$i < 20} {incr i} { lappend ys [expr {0.01 * $i - 0.1}] }
 test compare-1 {one run against itself: no difference} -body {
     set a [run_dir ca1 $ds $ys {700 300}]
     lassign [run $a $a] rc out
-    list $rc [fig $out code_diff_lsb] [fig $out decision_diff] [fig $out residue_diff_mv] [fig $out word_2]
-} -result {0 0 0 0.0000 {300 300}}
+    list $rc [fig $out code_diff_lsb] [fig $out decision_diff] [fig $out residue_diff_mv] [fig $out word_2] \
+         [fig $out residue_diff_lsb] [fig $out strobes_compared]
+} -result {0 0 0 0.0000 {300 300} 0.0000 20}
 test compare-2 {a code, a decision and a residue that differ are found, either order} -body {
     set ds2 [lreplace $ds 4 4 0]
     set ys2 [lreplace $ys 7 7 [expr {[lindex $ys 7] + 0.0021}]]
@@ -71,6 +72,15 @@ test compare-2 {a code, a decision and a residue that differ are found, either o
     list $rc1 [fig $out1 code_diff_lsb] [fig $out1 decision_diff] [fig $out1 residue_diff_mv] \
          $rc2 [fig $out2 code_diff_lsb] [fig $out2 decision_diff] [fig $out2 residue_diff_mv]
 } -result {0 2 1 2.1000 0 2 1 2.1000}
+test compare-2b {residues referred to the input: cycle 1 weighs 128 times cycle 8, either order} -body {
+    set ys2 [lreplace $ys 7 7 [expr {[lindex $ys 7] + 0.0021}]]
+    set ys2 [lreplace $ys2 10 10 [expr {[lindex $ys2 10] - 0.0005}]]
+    set a [run_dir ca2b $ds $ys {700 300}]
+    set b [run_dir cb2b $ds $ys2 {700 300}]
+    lassign [run $a $b] rc1 out1
+    lassign [run $b $a] rc2 out2
+    list $rc1 [fig $out1 residue_diff_mv] [fig $out1 residue_diff_lsb] $rc2 [fig $out2 residue_diff_lsb]
+} -result {0 2.1000 0.5120 0 0.5120}
 test compare-3 {a folder without its strobe table fails} -body {
     set a [run_dir ca3 $ds $ys {700 300}]
     set b [makeDirectory cb3]

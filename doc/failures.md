@@ -379,3 +379,28 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   79 fF (ap, fn) to vss. xfer gives +0.11 / +0.32 / +0.19 mV per decision, -0.109 / -0.108 /
   -0.096 % and a largest cycle error of 0.42 / 0.22 / 0.26 mV at tt / ss_cold / ff_hot. Without
   the plates' capacitance to vss the same netlist gives +0.30 mV, -0.075 % and 0.29 mV at tt.
+
+## Startup: no operating point with KLU (startup)
+- Failed: with `.options klu` the startup deck stopped in its operating point ("singular
+  matrix"), so startup gave no figure at any corner.
+- Cause: the deck starts from a supply at 0 V, where the whole converter has floating nodes
+  that only gmin holds; the sparse solver's ordering does not take that matrix.
+- Fix: startup keeps ngspice's default solver; the converter decks (conv, skew, settle, xfer,
+  ramp) keep KLU. startup then settles in 4-8 us at the three corners.
+
+## Reset: brc made before brp and brn broke (okera)
+- Failed: with one delay length on brp, brc and brn, a reset that closes brc while brp or brn
+  is still on joined vrefp or vrefn to vcm for about 3 ns through plate b (design review R17).
+- Cause: the dly cell makes faster than it breaks (l = 3 um at tt: 4.6 ns rising, 7.5 ns
+  falling, cells_tb), so the same cell cannot order a make after a break.
+- Fix: brc through dly l = 5 um (10.6 ns make at tt), after brp and brn have broken at every
+  corner of cells_tb.
+
+## CI: 265 CPU-minutes, too slow for two cores (converter decks)
+- Failed: the whole sign-off on the extracted core took 40 minutes on 8 cores and 265
+  CPU-minutes, beyond 100 minutes on 2 cores.
+- Cause: the converter decks ran at the simulator's trtol 1 with an inverter driver in every
+  switch, so each decision edge cut the step many times over.
+- Fix: xtrtol 2, chosen against the reference run (`make reference`: same codes, decisions and
+  cycle errors as gear with reltol 1e-4 and a 5 ns step), and one driver for each switch pair
+  (tgpair), which halved conv at tt (473 s with other runs on the machine).
