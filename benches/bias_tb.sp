@@ -1,18 +1,9 @@
+OKERA bias_tb: bias cell outputs and margins
 * ----------------------------------------------------------------------------
 * bias_tb.sp  bias cell outputs, copies and saturation margins
 * ----------------------------------------------------------------------------
-* The bias cell from a 10 uA bench current, loaded as in the converter: vbc1 and vbc2 each into
-* a comparator's 8/2 um diode, vbn..vbpc on the OTA, whose inputs sit at vcm and whose outputs
-* are held at vcm. Prints (name = value):
-*   vbn_v vbnc_v vbp_v vbpc_v     bias voltages
-*   ia_ua ib_ua ibc1_ua ibc2_ua   branch A (PMOS reference), branch B (vbpc diode), vbc1, vbc2
-*   copy_a_pct                    branch A against the reference, (ia - 10 uA) / 10 uA
-*   src_ua tail_ua sink_ua        OTA: one PMOS source, the tail, one sink at vcmfb = vbn
-*   vcmfb_need_mv                 vcmfb - vbn at which the OTA's outputs carry no current
-*   margin_DEVICE_mv              Vds - Vdsat of each device of the bias cell (magnitudes)
-*   margin_min_mv                 the lowest of them
-*   i_bias_ua power_bias_uw       the cell's own supply current (iref not counted) and power
-*   vbn_ramp_err_mv               vbn 20 us after a supply ramp from 0, against the operating point
+* Loads as in the converter: each comparator bias into its 8/2 um diode, the OTA with its
+* inputs at vcm and its outputs held at vcm.
 
 * ---------------------------------------------------------------- supplies
 * the bias cell on its own supply so that its current can be read

@@ -1,11 +1,7 @@
-* cells_tb: the small cells of the converter: switch resistance, delay cells, reference ladder
-*
-* tgate: on-resistance of each size used (n = 1, 2, 4, 6) with its plates at 0.5, 0.9 and 1.3 V,
-* from 10 uA forced through it; ron_nN_kohm is the largest of the three.
-* dly: delay of each edge at l = 2, 3 and 5 um; mkdly: delay of the rising (make) edge, about
-* 20 ns; each loaded as in the converter (a tgate of six units, or two). The slow switch (cx, driver
-* at L = 2 um): time from its enable's fall until both its gates are within 0.25 V of off.
-* cmpref: each tap against its ideal fraction of vrefp - vrefn, in mV.
+OKERA cells_tb: switch resistance, delay cells and reference ladder
+* ----------------------------------------------------------------------------
+* cells_tb.sp  switch resistance, delay cells, reference ladder
+* ----------------------------------------------------------------------------
 .include ../spice/okera.spice
 
 * ---------------------------------------------------------------- supplies

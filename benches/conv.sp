@@ -1,22 +1,12 @@
-* conv: the whole OKERA converter on transistors, five frames back to back
-*
-* Each frame converts ch0 then ch1 (ch1 sampled 32 us after ch0). Over five frames each channel
-* converts mid-scale (+0.5 LSB) and the four levels 12, 38, 63, 88 % of full scale:
+OKERA conv: the whole converter on transistors, five frames
+* ----------------------------------------------------------------------------
+* conv.sp  whole converter, mid-scale and four levels per channel
+* ----------------------------------------------------------------------------
+* The switched-capacitor CMFB has no DC operating point, so the supplies ramp from 0 with rst_n
+* low and the clock running, as on the chip. The first start comes off the clock edges.
 *   frame   1     2     3     4     5
 *   ch0    mid   38 %  88 %  12 %  63 %
 *   ch1    12 %  63 %  mid   38 %  88 %
-* A 20 ns record of the codes, Y, the decisions and the reference enables goes to conv_wave.txt
-* for meas/conv_post.tcl, which prints err_lsb (worst code error after removing each channel's
-* mid-scale offset) and offset_lsb, checks each held comparator decision against the registered
-* d, and finds the largest Y move in an open-loop gap.
-* This deck prints power_mw (analog supply over a whole word) and the bottom-plate order of the
-* first word: each partner's opening minus its constant-potential switch's opening, in ns (> 0).
-*
-* Stimulus: supplies ramp from 0 in 10 us through 1 Ohm, with rst_n low and the clock running,
-* so that the switched-capacitor CMFB starts as it does on the chip (it has no DC operating
-* point); vcm and the references through 20 and 10 Ohm (an on-chip buffer's output); inputs
-* through 1 kOhm; clock and control through 100 Ohm with 1 ns edges. rst_n rises at 22.2 us,
-* and the first start comes 1.1 us later, off the clock edges, as in the meter.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 

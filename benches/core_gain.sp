@@ -1,12 +1,10 @@
-OKERA core_gain: open-loop differential DC gain of the OTA inside core, CMFB clocked
-* The switched-capacitor CMFB has no DC operating point, so the gain is read from a transient.
-* X (xp - xn) ramps slowly from -0.6 mV to +0.6 mV and back while the CMFB runs from its two
-* phases. Y carries C1 and C3 as in P1 (b and e on Y, a and f at vcm).
-* Y (yn - yp) crosses -0.5, -0.25, 0, +0.25 and +0.5 V on the way up and on the way down; the
-* mean of the two X values at each level cancels the OTA's lag behind the ramp. Prints gain_db,
-* the lowest of the four slopes dY/dX between neighbouring levels.
-* The core (extracted under sign-off) and the models come from the sign-off tool; the bias cell
-* is the project's schematic; {vdd} and {vddd} are set per corner.
+OKERA core_gain: open-loop DC gain of the OTA inside core
+* ----------------------------------------------------------------------------
+* core_gain.sp  OTA gain inside the drawn core, CMFB clocked
+* ----------------------------------------------------------------------------
+* The switched-capacitor CMFB has no DC operating point, so the gain is read from a slow ramp
+* of X in a transient. The two X values at each Y level, up and down, are averaged to cancel
+* the OTA's lag behind the ramp.
 .include ../build/xschem/bias.spice
 
 * ---------------------------------------------------------------- supplies and bias

@@ -1,8 +1,7 @@
-OKERA ota_ac: open-loop differential DC gain of the OTA over the residue swing
-* Prints gain_db (the lowest small-signal differential gain at output levels
-* -0.5, -0.25, 0, +0.25, +0.5 V differential), and for information ugf_mhz and
-* pm_ol_deg (open loop, 0 V, 1.5 pF per side).
-* Cells (ota, bias) and models come from the sign-off tool; {vdd} is set per corner.
+OKERA ota_ac: open-loop differential DC gain of the OTA
+* ----------------------------------------------------------------------------
+* ota_ac.sp  OTA open-loop gain over the residue swing
+* ----------------------------------------------------------------------------
 
 
 * supplies and the 0.9 V common-mode reference

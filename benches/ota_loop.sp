@@ -1,53 +1,11 @@
-OKERA ota_loop: closed-loop phase margin of the OTA in IDLE, S, P1, P2, P3 and of its CMFB loop
-*
-* The deck builds okera_ana's analog netlist around the OTA (the plate switches, the delay
-* cells, the gap short and X equaliser, the capacitor array, the CMFB, the comparators on Y
-* with cmpref, the bias cell, the routing estimates) from the cells, with two breaks in it:
-*   X: the X-side switches (xy, ax, cx, fx) meet on xs; core's X (the OTA's input with its 10 fF
-*      of wire) is joined to xs through an injection pair, one per side;
-*   vcmfb: the cmfb cell's output (vcmfbc) is joined to the ota cell's vcmfb gate (vcmfbo) through
-*      a third injection pair.
-* To reach vcmfb the deck holds core's three parts (ota, cmfb, caparray) with core's routing
-* estimates, X 10 fF and Y 15 fF per side, instead of core itself (a deck reaches core or its
-* parts, never both).
-*
-* Method: Middlebrook's double injection at each break. A voltage source in series (Vi) and a
-* current source into the return side (Ii), one at a time in two AC runs:
-*   Tv = -v(return)/v(forward) with Vi on,  Ti = i(return)/i(forward) with Ii on,
-*   T  = (Tv*Ti - 1)/(Tv + Ti + 2),
-* exact for a single loop whatever the impedances at the break. Here it matters: the OTA's
-* gate and X's wire (about 0.2 pF) are not small beside the capacitive network that drives X
-* (1-3 pF, behind the switches), and a voltage injection alone reads the margin 4-11 deg high
-* at tt.
-* Three loops in each configuration:
-*   dm:   the differential loop, broken at X (injection in anti-phase on the two sides);
-*   cx:   common mode injected at X (in phase): the return of X's common mode through the input
-*         pair's tail and back through the capacitors, with the CMFB loop closed. The pair
-*         rejects it, so it stays far below 0 dB; it is printed as its peak, and would be given
-*         a margin if it ever reached 0 dB;
-*   cmfb: the common-mode loop itself, broken at vcmfb: sinks -> output CM -> CC (and CS in cm2)
-*         -> vcmfb.
-* Configurations, one side (the other mirrors it), with the enables held at DC levels:
-*   IDLE: xy ac brc cx dc ey fc      S: xy ac bm0 cx dc ey fc     P1: ax by cx dc ey fc
-*   P2:   ax brc cx dy (d = 0)       P3: ac by ey fx
-* each with cm1 held on and with cm2 held on (the CMFB's two phases change Y's load and the
-* CMFB's own feedback), hi_thh on (comparator hi on its Vref/4 taps, as in cycles 1-9),
-* cmp_clk low (the comparators reset) and the gap short yy open, as in every phase's active
-* window. P1, P2 and P3 are
-* taken at differential output levels -0.5, 0 and +0.5 V (the residue swing); IDLE and S hold
-* Y at X, level 0.
-*
-* Each operating point is checked (Y at its level, Y's and X's common mode within 20 mV of
-* vcm, the bias cell alive) before its AC runs; one that fails writes no record.
-* Each record is loop_CFG_CM_LEVEL.txt: frequency (100 Hz to 3 GHz, 20 a decade) and, for each
-* loop, the forward and return voltages of the Vi run and currents of the Ii run, real and
-* imaginary parts. The post-processor,
-*   tclsh meas/loop_post.tcl $SIGNOFF_DIR 'idle:0 s:0 p1:-0.5,0,0.5 p2:-0.5,0,0.5
-*     p3:-0.5,0,0.5' 'cm1 cm2',
-* forms T and prints pm_deg (the lowest margin of every dm and cmfb loop), pm_CFG_deg and
-* fc_CFG_mhz (each configuration's lowest margin and that loop's crossover), pm_cmfb_deg,
-* fc_cmfb_mhz and cx_peak_db; it fails on any missing record or a loop that never reaches 0 dB.
-* Cells and models come from the sign-off tool; {vdd} is set per corner.
+OKERA ota_loop: closed-loop phase margins of the OTA and its CMFB
+* ----------------------------------------------------------------------------
+* ota_loop.sp  loop margins in IDLE, S, P1, P2, P3 and of the CMFB
+* ----------------------------------------------------------------------------
+* Middlebrook's double injection at each break (X and vcmfb). A voltage injection alone reads
+* the margin 4-11 deg high at tt, because the OTA's gate and X's wire are not small beside the
+* capacitive network that drives X. The deck holds core's parts (ota, cmfb, caparray) rather
+* than core, to reach vcmfb.
 .include ../spice/mux2.spice
 
 * ---- bench supplies and references (through the source impedances of the converter benches)

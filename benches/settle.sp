@@ -1,18 +1,13 @@
-* settle: settling of the residue in P1, P2 and P3, each from its largest step
-*
-* The converter runs its real phase sequence; the clock is held low for 5 us in three chosen
-* phases, so that each active window (falling edge to the next rising edge) lasts 5 us and the
-* value at its end is the final value. Each phase starts from the gap state that the real
-* sequence leaves before it (Y near zero after the gap short):
-*   P1  ch0 at +0.49 V, cycle 1: Y steps from reset to +0.49 V         window 27.0 - 32.0 us
-*   P3  ch0 at +0.49 V, cycle 1: Y steps back to V = +0.49 V           window 33.5 - 38.5 us
-*   P2  ch1 at +0.14 V, cycle 1: d = +1, Y steps to V - Vref = -0.36 V window 69.0 - 74.0 us
-* P2's largest step is near V = Vref/4 with d = +1; 0.14 V keeps 15 mV from the threshold.
-* meas/settle_post.tcl prints t_settle_ns, the worst time to stay within 0.25 LSB (0.244 mV) of
-* the final value, and each phase's (t_settle_ns_1..3 = P1, P3, P2); the deck prints the step
-* of each. reltol 1e-4 resolves the 0.244 mV band on nodes near 1 V (0.1 mV).
-* Supplies ramp from 0 in 10 us with rst_n low and the clock running; rst_n rises at 20.2 us and
-* start at 21.7 us, so R_0 of ch0 is 24.5 us and R_0 of ch1 is 65.5 us.
+OKERA settle: residue settling in P1, P2 and P3
+* ----------------------------------------------------------------------------
+* settle.sp  residue settling of each phase from its largest step
+* ----------------------------------------------------------------------------
+* The clock is held low for 5 us in three chosen phases, so that the value at the end of each
+* stretched window is the phase's final value. P2's largest step is near V = Vref/4 with
+* d = +1; ch1 at 0.14 V keeps 15 mV from the threshold.
+*   P1  ch0 +0.49 V, cycle 1   window 27.0 - 32.0 us
+*   P3  ch0 +0.49 V, cycle 1   window 33.5 - 38.5 us
+*   P2  ch1 +0.14 V, cycle 1   window 69.0 - 74.0 us
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 .option reltol=1e-4

@@ -1,16 +1,12 @@
-* skew: codes with a 1 % skew forced between the capacitors, against the same converter without
-*
-* Two copies of the converter convert the same inputs side by side: a_ as drawn, b_ with kit
-* MIMs of about 1 % of the capacitor across C1p (ap-bp), C2n (cn-dn) and C3p (ep-fp). Both
-* sequencers run in one d_cosim instance (okera_cosim2). Five words give mid-scale and the four
-* levels 12, 38, 63, 88 %; the run stops after ch0 of the third frame:
+OKERA skew: codes with a 1 % capacitor skew against the nominal converter
+* ----------------------------------------------------------------------------
+* skew.sp  two converters, one with 1 % skews on C1p, C2n, C3p
+* ----------------------------------------------------------------------------
+* Both sequencers run in one d_cosim instance (okera_cosim2), because Icarus runs one
+* instance per simulation. The run stops after ch0 of the third frame.
 *   frame   1     2     3
 *   ch0    mid   38 %  88 %
 *   ch1    12 %  63 %
-* meas/skew_post.tcl reads the 20 ns record and prints move_lsb, the largest change of a code;
-* meas/strobe_post.tcl prints each converter's decision checks and residue errors.
-* Stimulus as in conv: supplies ramp from 0 in 10 us through 1 Ohm with rst_n low until 22.2 us,
-* references through 10 Ohm, vcm 20 Ohm, inputs 1 kOhm; starts from 23.3 us, every 68 us.
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 

@@ -1,11 +1,7 @@
+OKERA startup: output common mode after a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp  output common mode after a supply ramp
 * ----------------------------------------------------------------------------
-* Both supplies ramp from 0 in 10 us with rst_n low, no start and the clock running; vcm, the
-* references and iref come from the bench. Prints settle_us (by meas/settle_post.tcl: end of
-* the ramp until the output common mode stays within 10 mV of vcm), cm_static_mv (its mean
-* over the last four CMFB periods) and vcmfb_vbn_mv (vcmfb minus vbn over the same span, the
-* part of the error that the OTA's sinks ask for against the bias copy).
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 

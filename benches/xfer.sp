@@ -1,18 +1,11 @@
-* xfer: residue transfer of the loop, Y(k+1) against 2 Y(k) - d(k) Vref, one frame
-*
-* The converter runs one frame (ch0 at +0.37 V, ch1 at -0.21 V) with its decisions set by the
-* bench instead of its comparators, so that V and d are chosen apart: several cycles take a d
-* that the comparators would not (d = +1 at V = 0.12, d = 0 at V = -0.21 and -0.18), while
-* every residue stays within +-0.45 V. The comparators still run, loaded as in the converter.
-*   ch0  d = +1 +1  0  0  0 -1 +1  0 -1, then the sign
-*   ch1  d =  0 -1 -1  0 -1 -1  0 +1 -1, then the sign
-* Each decision is set 2 us before its strobe and registered at the falling edge after it.
-* meas/strobe_post.tcl fits the 18 cycle errors to e = c0 + c1 Y + c2 d and prints ref_err_mv
-* (c2), gain_err_pct (c1), offset_err_mv (c0) and cycle_err_mv (the largest |e|). The strobe
-* table also holds Y at the end of P2 and of P3 (y_p2, y_p3) of each cycle.
-* Stimulus as in conv: supplies ramp from 0 in 10 us with rst_n low, references through 10 Ohm,
-* vcm through 20 Ohm, inputs through 1 kOhm; rst_n rises at 22.2 us, start at 23.3 us, so ch0
-* strobes rise at 29.5 + 3k us.
+OKERA xfer: one frame's residue transfer with decisions set by the bench
+* ----------------------------------------------------------------------------
+* xfer.sp  residue transfer Y(k+1) against 2 Y(k) - d(k) Vref
+* ----------------------------------------------------------------------------
+* The decisions come from the bench instead of the comparators, so that V and d are chosen
+* apart, d = +1 at V = 0.12 V for example. Each is set 2 us before its strobe.
+*   ch0 at +0.37 V   d = +1 +1  0  0  0 -1 +1  0 -1, then the sign
+*   ch1 at -0.21 V   d =  0 -1 -1  0 -1 -1  0 +1 -1, then the sign
 .include ../spice/mux2.spice
 .include ../spice/okera.spice
 

@@ -1,180 +1,153 @@
 # OKERA datasheet
 
-10-bit, two-channel, ratio-independent cyclic ADC in SKY130 for single-phase metering.
-Every figure below names the bench that made it and says where it comes from: **schematic**
-(the cells' xschem netlists with junction areas and estimated wire loads, all analog blocks as
-transistors, the sequencer in Icarus through ngspice's d_cosim), **extracted** (the drawn core
-alone, in its own section; the converter still runs its schematic) or **model** (none yet: the real-number model is not built). Figures come from
-one `signoff run signoff/okera.toml`, made by `.ci/run` on a clean clone (the run's report is
-build/signoff/okera/report.json there).
+## 1. Description
 
-## Operation
+OKERA is a 10-bit, two-channel cyclic ADC in SKY130 for a single-phase electricity meter. One
+switched-capacitor loop around one fully differential folded-cascode OTA resolves 1.5 bits per
+cycle in three clock phases. The capacitor that holds the residue is the one that receives the
+doubled residue, so no capacitor ratio enters the code and no trim is needed. The two channels
+(voltage and current) share the converter through a 2:1 mux and are converted in turn from one
+start, ch1 sampled exactly 32 µs after ch0.
 
-| item | value |
-|---|---|
-| resolution | 10 bits, code = ⌊Vin/LSB⌋ + 512 for an ideal loop |
-| full scale | ±0.5 V differential (1 V), reference vrefp − vrefn = 0.5 V, 1 LSB = 0.977 mV |
-| input and output common mode | vcm = 0.9 V |
-| clock | 1 MHz, 50 % duty; a word is 32 clocks (S 2 clocks, 10 cycles of P1, P2, P3) |
-| channels | 2, converted in turn from one start; ch1 sampled exactly 32 µs after ch0 |
-| start | through a two-flop synchroniser: R_0 of the word is the third rising clock edge after start rises (2 to 3 clocks, 1 clock of sampling uncertainty); minimum pulse 1 clock plus setup |
-| supply, temperature | 1.7–1.9 V, −40 to 85 °C |
-| bias | 10 µA into iref |
+Full scale is ±0.5 V differential around vcm = 0.9 V with a 0.5 V reference, so 1 LSB is
+0.977 mV. A word takes 32 clocks of the 1 MHz clock. The converter runs from 1.7 to 1.9 V
+between −40 and 85 °C and draws about 0.34 mW from its analog supply.
 
-Each cycle resolves 1.5 bits: d = +1 if Y > +Vref/4, −1 if Y < −Vref/4, else 0; cycle 10 is a
-sign decision at Y = 0. The residue is doubled on C1 alone (restore in P1, park on C2 in P2,
-resample with C3 flipped in P3), so capacitor ratios do not enter the code.
+Every figure in this datasheet names the run that made it and says whether it comes from the
+**extracted** core (the drawn OTA, CMFB and capacitor array, extracted by Magic, with every
+other block as schematic transistors), the **schematic** (xschem netlists with junction areas
+and estimated wire loads) or the **model** (the real-number SystemVerilog model with parameters
+from transistor runs at the corner).
 
-![Residue of one conversion](plots/residue.png)
+## 2. Block diagram
 
-*Residue Y over the 88 % word at tt (conv bench, schematic), red dots at each strobe; the
-dashed lines are the ±Vref/4 thresholds. Between phases Y is held near zero by the gap short.*
+```
+              +--------+  plates b  +---------------------- core (drawn) ---------------------+
+ in0p,in0n ---|  mux2  |----------->|  C1 a,b   C2 c,d   C3 e,f     (every plate is a port)   |
+ in1p,in1n ---|        |            |  X --> OTA (folded cascode) + SC CMFB --> Y             |
+              +--------+            +-----------------------------------------------+--------+
+                                      ^ plate switches (tgpair: both sides, one      |
+                                      | driver), dly/mkdly delays on enable lines,   |
+ vrefp, vcm, vrefn ------------------+ gap short yy (Y), X equaliser xx             | Y
+ vrefp, vrefn --> cmpref --> +-Vref/4, 0 --> comparator hi, comparator lo <---------+
+ iref (10 uA) --> bias --> OTA, CMFB and comparator biases        | cmp_hi, cmp_lo
+                                                                  v
+ clk, rst_n, start ---------------------------------------> okera_seq --> enables, cmp_clk
+                                                                      \-> code[9:0], code_ch,
+                                                                          code_valid, busy
+```
 
-![Settling](plots/settle.png)
+Each cycle compares the residue Y with ±Vref/4: d = +1 above +Vref/4, −1 below −Vref/4, else 0.
+Cycle 10 is a sign decision at Y = 0. In P1 C1 restores the residue, in P2 C2 takes C1's charge
+less d·Vref, and in P3 C3 holds the result flipped around the OTA while C1 samples it again, so
+that Y' = 2Y − d·Vref with only C1 in the result. The code is
+(Σ d_k·2^(10−k) + s + 1023)/2, which equals ⌊Vin/LSB⌋ + 512 for an ideal loop.
 
-*Settling of P1, P2 and P3 from the real gap state, each phase held 5 µs for its final value
-(settle bench at tt, schematic). The dashed line is 0.25 LSB, the dotted one 400 ns.*
+## 3. Pins
 
-Both plots are drawn by doc/plots/make_plots.py from the records of the run above.
+The converter's ports are listed in the table below (spice/okera.spice).
 
-## Results
-
-All figures are from one `signoff run signoff/okera.toml`, the one that `.ci/run` made on a clean
-clone of this project with an empty HOME (2208 s wall on this machine's 8 cores), and come
-from the **schematic** (cells netlisted from xschem with junction areas and estimated wire loads,
-every analog block as transistors, the sequencer in Icarus through d_cosim). No block is drawn,
-so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C), ss_cold (1.7 V,
-−40 °C, res and cap high), ff_hot (1.9 V, 85 °C, res and cap low).
-
-| row | requirement | tt | ss_cold | ff_hot | bench | state |
-|---|---|---|---|---|---|---|
-| conv_err_tt | worst code error ≤ 1 LSB at tt | **0 LSB** | – | – | conv | met |
-| conv_err | worst code error ≤ 2 LSB, core extracted | 0 LSB | 1 LSB | 1 LSB | conv | met on the schematic; extraction pending |
-| mismatch_err | ≤ 2 LSB in 8 fixed-seed mismatch samples | 0–1 LSB in 7 samples, 394 LSB in sample 2 | – | – | conv | missed: pending |
-| power | analog power ≤ 1.2 mW at tt | 0.340 mW | (0.320) | (0.373) | conv | met |
-| offset | mid-scale offset, reported | 0 LSB | 0 LSB | 0 LSB | conv | reported |
-| skew_move | a 1 % capacitor skew moves no code by > 1 LSB | 1 LSB | 390 LSB | 3 LSB | skew | missed at ss_cold and ff_hot: pending |
-| settle | residue within 0.25 LSB in ≤ 400 ns, worst of P1–P3 | 148 ns | 191 ns | 138 ns | settle | met on the schematic; extraction pending |
-| ota_gain | OTA DC gain ≥ 66 dB, lowest over ±0.5 V | 79.3 dB | 79.2 dB | 78.3 dB | ota_ac | met |
-| ota_pm | closed-loop margin ≥ 60°, lowest of IDLE/S, P1–P3, CMFB | 86.4° | 87.4° | 83.2° | ota_loop | met |
-| startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 36.0 µs | 28.0 µs | never (settles at +12.9 mV) | startup | missed at ff_hot: pending |
-| seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq (Icarus) | met |
-| sndr, sndr_stretch, model_agree | model | not built | | | model | pending |
-| flow_violations, flow_slack_*, seq_area | sequencer through ORFS | not built | | | flow | pending |
-
-Design-review figures of the same run (conv, tt / ss_cold / ff_hot): held decision against the
-registered d, 0 mismatches of 90 at each corner; each bottom-plate partner opens 3.3–3.7 ns
-(break-delay partners) or 500 ns (the sequencer's) after its constant-potential switch at tt;
-the differential Y left at the end of an open-loop gap, 4.0 / 12.8 / 3.1 mV.
-
-Speed (a benchmark, not a test): `conv` simulates 382 µs of the converter; alone on one thread
-at tt it took 513 s before the comparator's evaluation window and the gap short were added
-(0.74 µs/s) and 942 s after, with three other simulations sharing the machine (0.41 µs/s),
-against the plan's 1 µs/s. The CI log prints the wall time of each `signoff run`.
-
-## Blocks (schematic)
-
-The block figures come from the sign-off run above where the bench is a sign-off bench (ota_ac,
-ota_loop, startup, conv); the comparator's, the tgate's and the delay cells' figures come from
-block runs by hand at the three corners (benches/comparator_tb.sp, runs/top/ron, runs/top/mk),
-also on the schematic.
-
-| block | choice | figures (bench, schematic) |
+| pin | direction | description |
 |---|---|---|
-| ota | folded cascode, low-Vt NMOS input pair 24/1 µm at 15 µA a side, PMOS sources 72/3, cascodes 36/1 and 12/1, NMOS sinks 19.5/2; 60 µA | ota_ac: lowest gain over ±0.5 V out 79.8 dB tt, 79.5 ss_cold, 78.9 ff_hot; 30 MHz unity gain into 1.47 pF |
-| cmfb | switched capacitor, CC = CS = 80.6 fF a side, refreshed once every four clocks at falling edges | startup: CM within 10 mV of vcm 36 µs after the ramp at tt |
-| caparray | C1, C2, C3 of four 12.35 µm MIM units each (1.25 pF), bottom plates on a, c, f | |
-| comparator | differential-difference preamplifier, StrongARM with an 11–15 ns evaluation window, NAND hold latch; strobe delay 3.6–4.5 ns (comparator_tb); offset sigma 4.1–5.1 mV (16 seeds); 39 µA plus 10 µA into vb | |
-| cmpref | 8 × 50.7 kΩ high-sheet poly ladder, taps 3/8, 1/2, 5/8 | reference moves < 30 µV through 10 Ω |
-| tgate | low-Vt NMOS 1/0.15 + PMOS 2/0.35 with its driver; m per use | Ron at 0.9 V: 2.6 kΩ tt, 11 kΩ ss_cold, 1.5 kΩ ff_hot per unit |
-| brkdly | break delay, about 3 ns, on by, dc, ax, brp/brc/brn, fx | conv: each partner opens 3.3–3.7 ns after its constant-potential switch at tt |
-| mkdly | make delay, 19–26 ns, on the gap short yy | |
-| bias | feed-forward cascode mirror from iref; 40 µA | |
+| in0p, in0n | analog in | channel 0, differential, around vcm |
+| in1p, in1n | analog in | channel 1, differential, around vcm |
+| vrefp, vrefn | analog in | reference, 1.15 V and 0.65 V (Vref = 0.5 V) |
+| vcm | analog in | common mode, 0.9 V |
+| iref | analog in | bias current, 10 µA into the pin |
+| clk | digital in | 1 MHz, 50 % duty |
+| rst_n | digital in | asynchronous reset, low active |
+| start | digital in | converts ch0 then ch1 |
+| code[9:0] | digital out | result, offset binary |
+| code_ch | digital out | channel of the result on code |
+| code_valid | digital out | high for one clock when code is updated |
+| busy | digital out | high for the 64 clocks of a frame |
+| vdda, vddd, vss | supply | analog and logic supplies, 1.7 to 1.9 V, and ground |
 
-## Core layout (extracted)
+## 4. Timing
 
-The core (OTA, CMFB and capacitor array) is drawn in Magic by layout/core.tcl, with the kit's
-device generators and explicit wires, and `make layout` writes build/layout/core.gds. The
-capacitor array lies above the OTA and the CMFB. Its 24 units of C1, C2 and C3 (12.35 µm
-cap_mim_m3_1, four a capacitor) form a 6 × 4 common-centroid block in which every capacitor has
-one unit in each row, its p and n units side by side, and the column centroid in the middle. A
-ring of 24 dummy units, both plates on vss, surrounds it. In the OTA the matched pairs stand
-side by side (M3|M4, M5|M6, M7|M8, M9|M10) and the input pair is a cross-coupled quad of
-two-finger halves.
+### 4.1 A word
 
-The converter's result follows from charge on plates that float in some phases, so no plate
-may couple to a plate of another capacitor, and every plate is shielded. Each signal unit sits
-in a window of a vss frame of metal3 (the bottom-plate metal) 1.35 µm clear of its capm, and a
-metal4 vss line stands in every column gap. The dummies lie inside the frame. The block is
-split between its third and fourth columns by a field of twelve metal2 trunks, one per plate,
-with a vss line between any two. The channels between the rows carry the top plates of the row
-below and the bottom plates of the row above to the field, on metal4 tracks that each run
-between two metal4 vss lines. On each side of the field the tracks of a row nest, the unit
-nearest the field on the track nearest its row, so that a stub crosses only vss lines, which
-are broken around it. A metal3 vss sheet lies between the tracks and the trunks where they
-cross in the field. The channels themselves hold no metal3, because a plate's capacitance to
-vss loads Y or X and moves the residue: with a metal3 sheet under every track each plate had
-105–127 fF to vss, and ref_err at tt (below) was −0.10 mV. C2, whose top plate d is the most
-sensitive to that load, sits next to the field and has the shortest tracks.
+Clock n of a word runs from its rising edge R_n to R_n+1, with the falling edge F_n in the
+middle. A switch that ends a phase opens at R_n, one that begins a phase closes at F_n, and a
+switch on in two consecutive phases stays on. The phases of a word are listed below.
 
-The CMFB is a separate procedure of the script and lies east of the OTA, inside the array's
-width. Its phase drivers stand in a row at the bottom under a channel of their own. The
-switches stand in a second row under the main channel, mirrored about the vbn riser between
-MS2p and MS2n. The ten MIM units (6.2 µm) form one row over the switches: each side's CS is a
-2 × 2 block of mirror-image units on its own side, and CCp and CCn stand side by side in the
-middle. The switches' sb risers end on the CS bottom plates. vcmfb runs to the OTA between yp
-and yn, so that it couples to both alike.
+| clocks n | phase | what happens |
+|---|---|---|
+| 0, 1 | S | C1 tracks the selected channel; ac opens at F_1 and fixes the sample |
+| 3k − 1 (k = 1..10) | P1 | restore: Y = 2V − d·Vref (cycle 1: Y = Vin); strobe at R_3k |
+| 3k (k = 1..9) | P2 | park: C2 takes C1's charge less d·Vref; d registered at F_3k |
+| 3k + 1 (k = 1..9) | P3 | resample: C3 flipped, Y = V, C1 samples V |
+| 30, 31 | IDLE | cycle 10's sign decided at R_30; code updated at F_30 |
 
-![core layout](plots/core_layout.png)
+Each phase has a 500 ns active window from F_n to R_n+1, and its residue settles within it (the
+settle row). Between windows the loop is open, and two switches act in the gap. The gap short yy
+joins Yp to Yn from a make delay after R (once the comparators hold) to F, in every gap through
+clock 30. The X equaliser xx joins Xp to Xn in the gaps that end P2 and P3 (clocks 3k + 1 and
+3k + 2), where X is joined to no plate.
 
-The figures below come from `signoff run signoff/okera_core.toml` (the picture from
-doc/plots/core_layout.py).
+At each rising edge the switches open in a fixed order, so that no switch whose charge depends
+on the signal or on d opens onto a plate while X is still joined to it. Transistor delay cells
+on the enable lines make the order, as given in the table below (delays from cells_tb at tt,
+schematic).
 
-| item | result |
-|---|---|
-| DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
-| LVS, Magic extraction against build/xschem/core.spice | 73 devices and 25 ports match |
-| area (bounding box) | 31 176 µm², 147.3 × 211.7 µm |
-| extracted wiring capacitance | 1657 fF |
-| planted layout fault (the vss line nearest each row drawn across the top plates' stubs) | caught by LVS |
+| edge | first | then |
+|---|---|---|
+| end of P1 | fc at R | by and dc (dly l = 2 µm, 3.6 ns break), ey at F |
+| end of P2 | cx at R, on a 3.8 ns slow edge | ax, brp, brn (dly l = 3 µm, 7.5 ns break), brc (l = 5 µm), dy at F |
+| end of P3 | ac at R | fx (dly l = 2 µm) |
+| start of P1 | xx breaks at F | ax makes 4.6 ns and cx 22 ns after F (mkdly) |
 
-The plates' capacitances below are read from the netlist that `signoff extract
-signoff/okera_core.toml core` writes (Magic, capacitance only).
+The comparators are strobed at R_3k through a delay inside the comparator cell, and their hold
+latch keeps the decision until the next strobe. An evaluation that does not resolve presets
+the latch so that the pair reads d = 0, which the redundancy corrects.
 
-| capacitance | extracted |
-|---|---|
-| between plates of different capacitors, or of the two sides (largest of the 60 pairs) | 0.023 fF (track ends facing across the field, such as bp–en and dp–ep) |
-| from xp or xn to any plate | none |
-| between the two plates of one capacitor, beside its MIM units | 53.5–53.6 fF |
-| from a plate to vss | 47 fF (dp, dn) to 79 fF (ap, fn) |
+### 4.2 A frame
 
-With this extraction in the converter, the `xfer` bench of tests/crossings/crossings.toml
-(decisions set by the bench, `make xfer`) fits each cycle's error Y(k+1) − (2·Y(k) − d(k)·Vref)
-to an offset, a gain error and an error per decision (ref_err), and gives the largest single
-error (cycle_err).
+A start, seen through a two-flop synchroniser and an edge detector, begins a word at the third
+rising clock edge after it (2 to 3 clocks of latency, 1 clock of sampling uncertainty). The
+frame converts ch0 and then ch1 back to back: ch1 is sampled exactly 32 µs after ch0, and the
+meter's phase compensation must take this fixed skew into account. busy is high for 64 clocks;
+the meter's 7.68 kHz frame (128 samples per 60 Hz cycle, 130.2 µs) leaves the rest IDLE. A start
+while busy is ignored. start must be high for at least one clock period and low for one clock
+period between starts.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ref_err (mV per decision) | +0.11 | +0.32 | +0.19 |
-| gain_err (%) | −0.109 | −0.108 | −0.096 |
-| cycle_err (mV) | 0.42 | 0.22 | 0.26 |
+### 4.3 Reset
 
-The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
-clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +0.5 V.
+rst_n low puts every enable into IDLE at once, with the X–Y switch closed and every capacitor
+emptied. Its release is synchronised to a rising edge. The CMFB's phases run from clk at all
+times, in reset too, so the output common mode settles while the converter is held.
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| core_gain, extracted (dB) | 67.7 | 67.5 | 67.7 | ≥ 66 |
+## 5. Characteristics
 
-The same bench gives 68.4 dB on the schematic at tt and 68.3 dB at ss_cold, against 79.3 dB
-from ota_ac, whose bench holds the output common mode with an ideal amplifier. The difference
-is the switched CMFB. Its CS of 322 fF, refreshed once every 4 µs, loads each output like
-about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.5 dB
-of margin.
+TBD_RESULTS
 
-## Not yet
+## 6. Curves
 
-The model (SNDR, agreement with the transistors), the sequencer's OpenROAD flow, the core's
-extraction in the converter, the planted circuit and logic faults and a conv run with the
-sequencer's worst allowed output skew are not built; signoff/pending lists them with every row that is not met.
-Noise figures will be estimates from .noise (ngspice's devices are silent in a transient).
+TBD_CURVES
+
+## 7. Blocks
+
+TBD_BLOCKS
+
+## 8. Core layout
+
+TBD_LAYOUT
+
+## 9. Integration notes
+
+- **Reference and vcm.** vrefp, vrefn and vcm are sampled onto plate b in every P2 and onto the
+  CMFB's capacitors every four clocks. The benches drive them through 10 Ω (references) and
+  20 Ω (vcm), the output of an on-chip buffer. cmpref's ladder (8 × 50.7 kΩ) loads the
+  references by 2.5 µA.
+- **Bias.** iref takes 10 µA into the pin from a current source referred to vdda. The bias cell
+  mirrors it to the OTA, the CMFB and the comparators.
+- **Start-up.** After the supplies reach their level, the output common mode settles within
+  10 mV of vcm in the startup row's time; hold rst_n low and keep the clock running for at
+  least that long before the first start.
+- **Reset.** A reset in the middle of a word discards it. The next start converts normally.
+- **Inputs.** The inputs are sampled on C1 (1.25 pF a side) through the mux during S. The
+  benches drive each input through 1 kΩ.
+
+## 10. Verification
+
+TBD_VERIFICATION
