@@ -1,4 +1,7 @@
-# OKERA build. Everything is made from source into build/; nothing there is committed.
+# ----------------------------------------------------------------------------
+# Makefile  OKERA build, tests and runs outside CI
+# ----------------------------------------------------------------------------
+# Everything is made from source into build/; nothing there is committed.
 SHELL   := /bin/bash
 comma   := ,
 CELLS   := $(basename $(notdir $(wildcard cells/*.sch)))

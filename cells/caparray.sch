@@ -17,7 +17,10 @@ C {iopin.sym} -600 70 0 0 {name=p10 lab=en}
 C {iopin.sym} -600 100 0 0 {name=p11 lab=fp}
 C {iopin.sym} -600 130 0 0 {name=p12 lab=fn}
 C {iopin.sym} -600 160 0 0 {name=p13 lab=vss}
-T {caparray: C1, C2, C3 of each side, each four separate unit MIMs
+T {------------------------------------------------------------
+caparray.sch  C1, C2 and C3 of both sides
+------------------------------------------------------------
+C1, C2, C3 of each side, each four separate unit MIMs
 (cap_mim_m3_1, 12.35 x 12.35 um, 312.5 fF each: 1.25 pF per capacitor),
 so that every unit takes its own mismatch draw. C1 between a and b,
 C2 between c and d, C3 between e and f. The bottom plate (c1, met3) is on

@@ -10,7 +10,10 @@ C {opin.sym} -500 -240 0 0 {name=p3 lab=th_hi}
 C {opin.sym} -500 -210 0 0 {name=p4 lab=th_mid}
 C {opin.sym} -500 -180 0 0 {name=p5 lab=th_lo}
 C {iopin.sym} -500 -150 0 0 {name=p6 lab=vss}
-T {cmpref: the comparators' reference ladder. Eight equal segments of
+T {------------------------------------------------------------
+cmpref.sch  the comparators' reference ladder
+------------------------------------------------------------
+Eight equal segments of
 res_high_po_0p35 (L = 50 um, ~50.7 kOhm each, 406 kOhm in all at tt) from
 vrefn (0.65 V) to vrefp (1.15 V); taps at 3/8 (th_lo, 0.8375 V), 1/2 (th_mid,
 0.9 V) and 5/8 (th_hi, 0.9625 V) of the way from vrefn.

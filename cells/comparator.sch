@@ -14,7 +14,9 @@ C {opin.sym} -700 -420 0 0 {name=p7 lab=outn}
 C {iopin.sym} -700 -390 0 0 {name=p8 lab=vb}
 C {iopin.sym} -700 -360 0 0 {name=p9 lab=vdda}
 C {iopin.sym} -700 -330 0 0 {name=p10 lab=vss}
-T {comparator: differential-difference preamplifier, StrongARM latch, SR hold latch.
+T {------------------------------------------------------------
+comparator.sch  preamplifier, StrongARM latch and hold latch
+------------------------------------------------------------
 Decides the sign of (inp - inn) - (refp - refn): outp = 1, outn = 0 when it is positive.
 clk rising presets the hold latch to outp = 0, outn = 1 and strobes the latch through a
 transistor delay (>= 2 ns at every corner), after the residue's sampling switch, opened on

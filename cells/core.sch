@@ -29,7 +29,9 @@ C {ipin.sym} -700 330 0 0 {name=p22 lab=vbpc}
 C {ipin.sym} -700 360 0 0 {name=p23 lab=vcm}
 C {iopin.sym} -700 390 0 0 {name=p24 lab=vdda}
 C {iopin.sym} -700 420 0 0 {name=p25 lab=vss}
-T {core: the OTA, its switched-capacitor CMFB and the capacitor array.
+T {------------------------------------------------------------
+core.sch  OTA, CMFB and capacitor array
+------------------------------------------------------------
 Every capacitor plate is a port: the switches between the plates and X, Y,
 vcm and the references are outside core. X = xp/xn (OTA inputs),
 Y = yp/yn (OTA outputs).} -700 -620 0 0 0.3 0.3 {}

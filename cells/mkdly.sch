@@ -8,7 +8,10 @@ C {ipin.sym} -700 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -700 -270 0 0 {name=p2 lab=out}
 C {iopin.sym} -700 -240 0 0 {name=p3 lab=vdda}
 C {iopin.sym} -700 -210 0 0 {name=p4 lab=vss}
-T {mkdly: make delay. out = in AND (in delayed): a falling edge of in passes
+T {------------------------------------------------------------
+mkdly.sch  make delay on an enable line
+------------------------------------------------------------
+out = in AND (in delayed): a falling edge of in passes
 at once (the NAND's series NMOS on in), a rising edge only after the chain.
 It holds the gap short yy open until the comparators have decided on Y: the
 strobe delay is 3.4-4.3 ns and the latch's window ends about 7 ns later, so

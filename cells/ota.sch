@@ -15,7 +15,9 @@ C {ipin.sym} -1000 -90 0 0 {name=p8 lab=vbp}
 C {ipin.sym} -1000 -60 0 0 {name=p9 lab=vbpc}
 C {iopin.sym} -1000 -30 0 0 {name=p10 lab=vdda}
 C {iopin.sym} -1000 0 0 0 {name=p11 lab=vss}
-T {ota: fully differential folded-cascode OTA (one stage).
+T {------------------------------------------------------------
+ota.sch  fully differential folded-cascode OTA
+------------------------------------------------------------
 NMOS low-Vt input pair, each device cascoded by an NMOS whose gate sits at vdda;
 PMOS sources and cascodes fold the signal to the outputs; NMOS cascoded sinks
 take their gate from the switched-capacitor CMFB (vcmfb).

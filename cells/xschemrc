@@ -1,4 +1,6 @@
-# Project xschemrc: the kit's set-up, then this folder for the project's own symbols.
+# ----------------------------------------------------------------------------
+# xschemrc  kit set-up and the project's symbols
+# ----------------------------------------------------------------------------
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
 set top_is_subckt 1

@@ -1,11 +1,7 @@
-# conv_post: the figures of the conv bench that its deck can't print directly.
-#   tclsh meas/conv_post.tcl DIR --ch0 "LEVELS" --ch1 "LEVELS"
-# DIR holds conv_wave.txt, the deck's wrdata record: the code bits, code_valid and code_ch, Y,
-# the held decisions, the strobe and the reference enables. Words alternate ch0, ch1 within
-# each frame; LEVELS lists each channel's level per frame (mid, or a fraction of full scale).
-# Prints err_lsb (worst code error magnitude), offset_lsb, each code and error, and the
-# design-review checks: held decision against registered d, the largest Y left at the end of an
-# open-loop gap, and the Y step over a strobe.
+# ----------------------------------------------------------------------------
+# conv_post.tcl  code errors and checks of the conv bench
+# ----------------------------------------------------------------------------
+# tclsh meas/conv_post.tcl DIR --ch0 "LEVELS" --ch1 "LEVELS"
 source [file join [file dirname [file normalize [info script]]] okera_meas.tcl]
 
 proc fail {msg} { puts stderr "conv_post: $msg"; exit 1 }

@@ -1,22 +1,8 @@
-# loop_post: loop gains and phase margins from the records of benches/ota_loop.sp.
-#   tclsh meas/loop_post.tcl DIR CONFIGS PHASES
-# e.g. tclsh meas/loop_post.tcl $SIGNOFF_DIR "idle:0 p1:-0.5,0,0.5" "cm1 cm2".
-# For each configuration CFG and CMFB phase CM it reads DIR/loop_CFG_CM_LEVEL.txt for every
-# level listed as CFG:LEVEL,LEVEL,..., each of which must exist (a bare CFG takes whatever
-# levels are there, at least one). A record holds, against frequency, three loops L (dm: differential, broken
-# at X; cx: common mode injected at X; cf: the CMFB loop, broken at vcmfb), each as
-#   L_vf, L_vr: forward and return voltages with the series voltage injection on,
-#   L_if, L_ir: currents into the forward and return sides with the current injection on,
-# real and imaginary parts (_re, _im). Middlebrook's double injection gives the loop gain
-#   Tv = -vr/vf,  Ti = ir/if,  T = (Tv*Ti - 1)/(Tv + Ti + 2).
-# Phase margin: 180 + phase(T) at 0 dB, the lowest over every 0 dB crossing, read on a
-# log-frequency axis; the crossover is the first crossing on the way down.
-# Prints, for each configuration, pm_CFG_deg (its lowest dm margin) and fc_CFG_mhz (that
-# record's crossover); pm_cmfb_deg and fc_cmfb_mhz (the lowest CMFB margin over all records);
-# cx_peak_db (the highest cx gain), and pm_cx_deg if any cx loop reaches 0 dB; and pm_deg, the
-# lowest of all these margins. Fails (exit 1, no figure) on a missing or garbled record, a dm
-# or CMFB loop that never falls through 0 dB, or a loop that is not negative feedback at the
-# sweep's start.
+# ----------------------------------------------------------------------------
+# loop_post.tcl  loop gains and phase margins of ota_loop
+# ----------------------------------------------------------------------------
+# tclsh meas/loop_post.tcl DIR CONFIGS PHASES
+# Middlebrook's double injection: Tv = -vr/vf, Ti = ir/if, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 source [file join [file dirname [file normalize [info script]]] okera_meas.tcl]
 
 namespace eval loop {}

@@ -1,5 +1,7 @@
-# okera_meas: OKERA's measurement code for what a deck can't print directly.
-# Every procedure fails (error) on a missing, empty or garbled input; none returns a default.
+# ----------------------------------------------------------------------------
+# okera_meas.tcl  measurement procedures shared by the post scripts
+# ----------------------------------------------------------------------------
+# Every procedure fails on a missing, empty or garbled input; none returns a default.
 package require Tcl 8.6
 package provide okera_meas 1.0
 

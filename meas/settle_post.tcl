@@ -1,10 +1,7 @@
-# settle_post: settling time of one or more waveforms in a wrdata record.
-#   tclsh meas/settle_post.tcl FILE NAME TOL SCALE COLUMN:T0:FINAL[:T1] ...
-# For each window, the time from T0 (seconds) until COLUMN stays within TOL of FINAL up to T1
-# (default: the record's end); FINAL is a number, or "end" for the value at the window's end.
-# Prints each as NAME_1, NAME_2, ... in the order given and the worst (largest) as NAME,
-# multiplied by SCALE (1e9 for ns, 1e6 for us).
-# A waveform that never settles, a missing column or a garbled file fails.
+# ----------------------------------------------------------------------------
+# settle_post.tcl  settling times in a wrdata record
+# ----------------------------------------------------------------------------
+# tclsh meas/settle_post.tcl FILE NAME TOL SCALE COLUMN:T0:FINAL[:T1] ...
 source [file join [file dirname [file normalize [info script]]] okera_meas.tcl]
 
 if {[llength $argv] < 5} {

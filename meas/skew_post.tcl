@@ -1,8 +1,7 @@
-# skew_post: how far a capacitor skew moves the codes.
-#   tclsh meas/skew_post.tcl FILE WORDS
-# FILE is the skew bench's record: the code bits, code_ch and code_valid of converter a_ (as
-# drawn) and b_ (skewed). Both must give WORDS words with the same channels. Prints each pair
-# (code_a_K, code_b_K) and move_lsb, the largest |code_b - code_a|.
+# ----------------------------------------------------------------------------
+# skew_post.tcl  code moves between the skew bench's converters
+# ----------------------------------------------------------------------------
+# tclsh meas/skew_post.tcl FILE WORDS
 source [file join [file dirname [file normalize [info script]]] okera_meas.tcl]
 
 if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 1]]} {

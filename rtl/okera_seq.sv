@@ -1,57 +1,9 @@
-// okera_seq: conversion sequencer of the OKERA ratio-independent cyclic ADC.
-//
-// It holds the word and frame counters, the switch decoder with non-overlapping enables, and
-// the redundant-sign correction. One switch enable drives both sides of the differential
-// core (the n side's references are crossed in the analog).
-//
-// Word: 32 clocks, n = 0..31 from the rising edge R_0. Clock n runs from R_n to R_n+1 with its
-// falling edge F_n in the middle.
-//   n = 0, 1            S    (C1 tracks the selected channel; C1 is fixed when ac opens at F_1)
-//   n = 3k-1, k = 1..10 P1   restore/sample: Y = 2V - d*Vref (cycle 1: Y = Vin)
-//   n = 3k,   k = 1..9  P2   park: C2 takes C1's charge C1*(V - d*Vref)
-//   n = 3k+1, k = 1..9  P3   resample: C3 flipped, Y = V; C1 samples V
-//   n = 30, 31          IDLE (cycle 10 needs only P1 and its decision)
-// Frame: a detected start converts ch0 (bm0) and then ch1 (bm1) back to back, so ch1 is
-// sampled exactly 32 clocks after ch0; then IDLE. busy = 1 for those 64 clocks.
-//
-// Edges. Every enable is the AND of a rising-edge flop (sw_r, which can only break it, at R) and
-// a falling-edge flop (sw_f, which can only make it, at F). At any edge only one of the two
-// changes, so the AND cannot glitch; no enable is decoded from the counter combinationally.
-//   sw_r at R_n loads KEEP(n):  the switches allowed on anywhere in clock n
-//   sw_f at F_n loads HOLD(n):  the switches on in the second half of clock n
-//   first half of n = KEEP(n) & HOLD(n-1),  second half = KEEP(n) & HOLD(n) = HOLD(n)
-// So a switch on in two consecutive phases stays on, one that ends a phase opens at R, one
-// that begins a phase closes at F. KEEP carries the bottom-plate exceptions, where the
-// signal-plate partner opens half a clock after its constant-potential switch:
-//   end of P1: fc opens at R_3k, ey at F_3k      (ey in KEEP(P2), not in HOLD(P2))
-//   end of P2: cx opens at R_3k+1, dy at F_3k+1  (dy in KEEP(P3), not in HOLD(P3))
-//   S: ac opens at F_1, mux and xy at R_2        (ac in KEEP(1), not in HOLD(1))
-//
-// Comparators. cmp_clk = 1 from R_3k to F_3k (k = 1..10), the R that ends P1. The comparators
-// hold their decision (SR latch) until the next strobe; it is registered at F_3k, where the
-// br[d] enables close as flop outputs: d = +1 if cmp_hi, -1 if !cmp_lo, else 0
-// (cmp_hi: Y > +Vref/4; cmp_lo: Y > -Vref/4). Cycle 10 (strobe at R_30) is a sign decision:
-// comparator hi's references are moved to the ladder's mid tap (hi_thh opens R_28, hi_th0
-// closes F_28; back at R_31 / F_31) and s = +1 if cmp_hi, else -1, registered at F_30.
-//   code = (sum_{k=1..9} d_k * 2^(10-k) + s + 1023) / 2, clamped to 0..1023
-// = floor(Vin/LSB) + 512 for an ideal loop. It is updated at F_30 with code_ch = the word's
-// channel; code_valid = 1 from F_30 to F_31; code holds until the next update.
-//
-// start. It drifts against clk in the meter, so it passes a two-flop synchroniser and a
-// rising-edge detector before any other logic.
-//   minimum pulse width: 1 clock period + flop setup + hold (1.0 us at 1 MHz plus < 1 ns), so
-//     that it is high at one rising edge for sure; minimum low time between starts the same.
-//   latency: R_0 is the 3rd rising edge after start rises: 2 to 3 clocks (2 + the part of a
-//     clock left until the next R).
-//   sampling uncertainty: 1 clock. A start that rises within a flop's setup/hold window of an
-//     R may be seen at that R or the next one, so R_0 (and the sample instant F_1) moves by
-//     one clock, 1 us. Both channels move together: the 32-clock skew between them is fixed.
-//   A start whose detected edge arrives while busy is ignored (not queued). A start held high
-//     through the release of reset counts as one start.
-//
-// Reset. rst_n low puts every output into IDLE at once (asynchronous assert); its release is
-// synchronised by two flops to a rising edge. IDLE also follows each word. cm1/cm2, the CMFB
-// phases, run from clk at all times, in reset too.
+// ----------------------------------------------------------------------------
+// okera_seq.sv  conversion sequencer of the cyclic ADC
+// ----------------------------------------------------------------------------
+// Every enable is the AND of a rising-edge flop, which can only break it, and a falling-edge
+// flop, which can only make it. Only one of the two changes at any edge, so no enable can
+// glitch, and none is decoded from the counter combinationally.
 `timescale 1ns/1ps
 `default_nettype none
 
@@ -201,6 +153,8 @@ module okera_seq (
   wire rst_i_n = rst_q[1];
 
   // start: two-flop synchroniser (start_q[1:0]) and the previous value for the edge (start_q[2]).
+  // start drifts against clk in the meter. R_0 comes 2 to 3 clocks after start rises, and a
+  // start inside a flop's setup window moves both channels' samples together by one clock.
   reg [2:0] start_q;
   always @(posedge clk or negedge rst_i_n)
     if (!rst_i_n) start_q <= 3'b000;

@@ -1,4 +1,6 @@
-# Runs every meas test file; exits non-zero on any failure and ends with "N passed, N failed".
+# ----------------------------------------------------------------------------
+# all.tcl  runs every measurement test file
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] okera-meas-[pid]]

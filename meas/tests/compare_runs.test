@@ -1,4 +1,6 @@
-# Tests of compare_runs.tcl on made-up run folders with known answers.
+# ----------------------------------------------------------------------------
+# compare_runs.test  tests of compare_runs.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. compare_runs.tcl]

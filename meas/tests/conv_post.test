@@ -1,4 +1,6 @@
-# Tests of conv_post.tcl on made-up records with known answers.
+# ----------------------------------------------------------------------------
+# conv_post.test  tests of conv_post.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. conv_post.tcl]

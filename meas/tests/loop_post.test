@@ -1,4 +1,6 @@
-# Tests of loop_post.tcl on made-up records of two-pole loops with known margins.
+# ----------------------------------------------------------------------------
+# loop_post.test  tests of loop_post.tcl on two-pole loops
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. loop_post.tcl]

@@ -1,5 +1,6 @@
-# Tests of okera_meas: known answers tight enough to catch a factor of 2, a swapped edge or sign;
-# unequal values in both orders wherever a worst is picked; missing or garbled input must fail.
+# ----------------------------------------------------------------------------
+# okera_meas.test  tests of the shared measurement procedures
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. okera_meas.tcl]

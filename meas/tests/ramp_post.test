@@ -1,4 +1,6 @@
-# Tests of ramp_post.tcl on made-up records with known answers.
+# ----------------------------------------------------------------------------
+# ramp_post.test  tests of ramp_post.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. ramp_post.tcl]

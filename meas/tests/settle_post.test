@@ -1,4 +1,6 @@
-# Tests of settle_post.tcl on made-up first-order steps with known settling times.
+# ----------------------------------------------------------------------------
+# settle_post.test  tests of settle_post.tcl on first-order steps
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. settle_post.tcl]

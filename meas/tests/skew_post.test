@@ -1,4 +1,6 @@
-# Tests of skew_post.tcl on made-up records of two converters.
+# ----------------------------------------------------------------------------
+# skew_post.test  tests of skew_post.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. skew_post.tcl]

@@ -1,4 +1,6 @@
-# Tests of strobe_post.tcl on made-up runs with known answers.
+# ----------------------------------------------------------------------------
+# strobe_post.test  tests of strobe_post.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import ::tcltest::*
 set script [file join [file dirname [file normalize [info script]]] .. strobe_post.tcl]
