@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's plots (doc/plots/*.png) from the records of a sign-off run.
-
-    python3 doc/plots/make_plots.py [RUN_DIR]     (default build/signoff/okera/spec)
-
-It reads RUN_DIR/conv/tt/conv_wave.txt and RUN_DIR/settle/tt/settle_wave.txt (the conv and
-settle benches at tt, schematic level) and writes residue.png and settle.png. The PNGs in this
-folder are its output; the datasheet names the run they came from."""
+# ----------------------------------------------------------------------------
+# make_plots.py  residue and settling plots for the datasheet
+# ----------------------------------------------------------------------------
+# python3 doc/plots/make_plots.py [RUN_DIR]     (default build/signoff/okera/spec)
+# The PNGs beside this file are its output; the datasheet names the run they came from.
 import sys
 from pathlib import Path
 
@@ -39,7 +37,7 @@ for th in (0.125, -0.125):
     ax.axhline(th, color="tab:green", lw=0.6, ls="--")
 ax.set_xlabel("time from cycle 1's strobe (us)")
 ax.set_ylabel("Y (V)")
-ax.set_title("Residue of one conversion, 88 % level, tt (conv bench, schematic)", fontsize=9)
+ax.set_title("Residue of one conversion, 88 % level, tt (conv bench, core extracted)", fontsize=9)
 ax.set_ylim(-0.8, 0.8)
 fig.tight_layout()
 fig.savefig(out / "residue.png")
@@ -57,7 +55,7 @@ ax.axhline(0.25, color="k", lw=0.6, ls="--")
 ax.axvline(400, color="k", lw=0.6, ls=":")
 ax.set_xlabel("time from the phase's falling edge (ns)")
 ax.set_ylabel("|Y - final| (LSB)")
-ax.set_title("Settling in P1, P2, P3 from the real gap state, tt (settle bench, schematic)", fontsize=9)
+ax.set_title("Settling in P1, P2, P3 from the real gap state, tt (settle bench, core extracted)", fontsize=9)
 ax.legend(fontsize=8)
 fig.tight_layout()
 fig.savefig(out / "settle.png")
