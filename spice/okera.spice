@@ -1,17 +1,8 @@
 * ----------------------------------------------------------------------------
 * okera.spice  the converter: sequencer and analog blocks
 * ----------------------------------------------------------------------------
-* The sequencer runs in Icarus through d_cosim; its outputs reach the enable lines through
-* bridges with 100 ps edges and 500 Ohm, the output stage of the standard cell that drives
-* each line. Plate switches that must open after their capacitor's constant-potential
-* switch are ordered by delay cells at each rising edge:
-*   end of P1  fc, then by and dc                   (dly, l = 2 um)
-*   end of P2  cx (slow edge), then ax and ref(d)   (dly, l = 3 um; brc l = 5 um)
-*   end of P3  ac, then fx                          (dly, l = 2 um)
-* Each dly delays both edges, so the switches that join X at the falling edge make after the X
-* equaliser has opened. cells_tb gives every delay at every corner.
-* Switch sizes are in tgate units (1/0.15 um NMOS with 2/0.35 um PMOS, 2.7 kOhm at 0.9 V at
-* tt, 11 kOhm at ss_cold, where mid-supply is hardest to pass).
+* The sequencer runs in Icarus through d_cosim. Its outputs reach the enable lines through
+* bridges with 100 ps edges and 500 Ohm, the output stage of the standard cell that drives a line.
 .subckt okera in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code_ch code_valid busy
 + vdda vddd vss
@@ -96,7 +87,10 @@ rcmpclk q_cmpclk sw_cmpclk 500
 + sw_hith0 sw_hithh sw_cm1 sw_cm2 sw_yy sw_xx sw_cmpclk cmp_hi cmp_lo
 + ap an bp bn cp cn dp dn ep en fp fn vdda vss
 
-* delay cells on the enable lines
+* delay cells on the enable lines: the partners of each constant-potential switch break
+* after it (end of P1 fc, then by and dc; end of P2 cx, then ax and ref(d); end of P3 ac,
+* then fx). Each dly delays both edges, so the switches that join X at a falling edge also
+* make after the X equaliser has opened.
 xdby   sw_by  e_by   vdda vss dly
 xddc   sw_dc  e_dc   vdda vss dly
 xdfx   sw_fx  e_fx   vdda vss dly
