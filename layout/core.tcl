@@ -734,7 +734,8 @@ proc ota {xa xb} {
 # Switched-capacitor CMFB, drawn apart so that it can be redrawn alone. The
 # phase drivers stand in a row at the bottom under a channel of their own, the
 # switches in a second row above it under the main channel, and the MIMs over
-# that. Buses are metal4 and every terminal rises to its bus in metal3.
+# that. Buses are metal4 and every terminal rises to its bus in metal3, except
+# vcmfb, which rises in metal2 under a vss strip (shielded, below).
 # Neighbours share the riser of a common drain or source, and a side on vss or
 # vdda is tied to the device's own ring. The nets that both channels carry are
 # joined in metal3 at the west end, clear of the rows. yp, yn, vcmfb and vbn
@@ -783,10 +784,14 @@ array set cmfb_dev {
 
 # Buses, bottom to top. In the main channel the gate, vcm and vbn buses lie
 # under those of the plate nets, so that a plate's riser can come down to its
-# bus over a switch whose own riser ends lower. vcmfb runs between yp and yn,
-# so that on its way to the OTA it couples to both alike.
+# bus over a switch whose own riser ends lower. A vss bus lies between the
+# phase buses and the rest and ties the shields over the vcmfb risers: an
+# unshielded vcmfb riser took 0.1-0.8 fF from each phase line, and the output
+# CM moves about 8 mV per fF of cm2's coupling less cm2b's at ff_hot. vcmfb
+# runs between yp and yn, so that on its way to the OTA it couples to both
+# alike.
 set cmfb_low  {cm1 cm1b cm1d cm1db cm2 cm2b cm2d cm2db}
-set cmfb_high {cm1 cm2 cm2b cm1d cm1db cm2d cm2db vcm vbn stp stn yp vcmfb yn}
+set cmfb_high {cm1 cm2 cm2b cm1d cm1db cm2d cm2db vss vcm vbn stp stn yp vcmfb yn}
 
 # A row of devices centred at height y, from x on, tied to the vss rail at yss
 # and the vdda rail at ydd. Returns the risers as {net x y}, y being where each
@@ -809,7 +814,7 @@ proc cmfbrow {tokens x y yss ydd} {
             set x [expr {$x + $width}]
         } else {
             if {$prev ne ""} { set x [expr {$x + 0.8}] }
-            via via2 $x $y
+            if {$t ne "vcmfb"} { via via2 $x $y }
             lappend risers [list $t $x $y]
             set tx($i) $x
         }
@@ -888,6 +893,15 @@ proc cmfbrow {tokens x y yss ydd} {
 proc tobus {x y1 y2} {
     wire m3 0.4 $x $y1 $x $y2
     via via3 $x $y2
+}
+
+# vcmfb rises in metal2 under a metal3 strip tied to the vss bus at ys, so
+# that no phase bus or gate riser sees it on the way up
+proc shielded {x y1 y2 ys} {
+    wire m2 0.4 $x $y1 $x $y2
+    stack $x $y2 2 4
+    rect m3 [expr {$x - 0.5}] [expr {$y1 - 0.5}] [expr {$x + 0.5}] [expr {$y2 - 0.65}]
+    via via3 $x $ys
 }
 
 # The MIMs, one row of six columns symmetric about xa: CS of each side as a
@@ -996,11 +1010,29 @@ proc cmfb {x0 yrail xyp xyn xcf xbn yvdda} {
     foreach r [cmfbrow $cmfb_switches $xr $y2 $vss2 $vdd2] {
         lassign $r n x y
         if {$n eq "vbn"} { set xa $x }
+        if {$n eq "cm2" || $n eq "vcmfb"} { lappend balance($n) $x $y }
         if {$n eq "sbp" || $n eq "sbn"} { lappend sb($n) $x; continue }
-        tobus $x $y $high($n)
+        if {$n eq "vcmfb"} {
+            shielded $x $y $high(vcmfb) $high(vss)
+            lappend wh(vss) $x
+        } else {
+            tobus $x $y $high($n)
+        }
         lappend wh($n) $x
     }
     set x2beg $D(row,x1)
+
+    # balance: an arm of vcmfb ending under each MS4 gate riser (cm2) makes up
+    # for the second vcmfb side that each MD4 dummy's gate (cm2b) has, so that
+    # the two phases' feedthrough onto vcmfb cancels
+    foreach {xg yg} $balance(cm2) {
+        set xv ""
+        foreach {x -} $balance(vcmfb) {
+            if {$xv eq "" || abs($x - $xg) < abs($xv - $xg)} { set xv $x }
+        }
+        set ya [expr {$yg + 0.5}]
+        wire m2 0.4 $xv $ya $xg $ya
+    }
     set x2end $D(row,x2)
 
     # MIMs over the switches. The CS bottom plates meet the switches' sb
@@ -1052,13 +1084,16 @@ proc cmfb {x0 yrail xyp xyn xcf xbn yvdda} {
     }
 
     # rails: vss on from the OTA's, the switch row's vss down to it in metal2
-    # past the rows' east end, vdda down from the OTA's rail at x0 in metal3
-    set xe [expr {max($x1end, $x2end) + 1.2}]
+    # past the rows' east end and up to the channel's vss bus, clear of the last
+    # yn riser; vdda down from the OTA's rail at x0 in metal3
+    set xe [expr {max($x1end, $x2end) + 2.0}]
     wire m1 0.6 [expr {$x0 - 2.7}] $yrail $xe $yrail
     wire m1 0.6 $x2beg $vss2 $xe $vss2
     stack $xe $yrail 1 2
     stack $xe $vss2 1 2
-    wire m2 0.4 $xe $yrail $xe $vss2
+    wire m2 0.4 $xe $yrail $xe $high(vss)
+    stack $xe $high(vss) 2 4
+    wire m4 0.5 [expr {$x0 + 1.0}] $high(vss) $xe $high(vss)
     wire m1 0.6 $x0 $vdd1 $x1end $vdd1
     wire m1 0.6 $x0 $vdd2 $x2end $vdd2
     stack $x0 $vdd1 1 3

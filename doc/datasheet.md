@@ -123,7 +123,11 @@ switches stand in a second row under the main channel, mirrored about the vbn ri
 MS2p and MS2n. The ten MIM units (6.2 µm) form one row over the switches: each side's CS is a
 2 × 2 block of mirror-image units on its own side, and CCp and CCn stand side by side in the
 middle. The switches' sb risers end on the CS bottom plates. vcmfb runs to the OTA between yp
-and yn, so that it couples to both alike.
+and yn, so that it couples to both alike. vcmfb floats and is set by charge alone, so its
+risers are metal2 under metal3 strips tied to a vss bus that separates the phase buses from
+the rest of the channel. What is left of each phase line's coupling onto vcmfb sits at the
+switches, and a short arm of vcmfb under each MS4 gate riser makes cm2's coupling equal to that
+of its complement cm2b (0.365 and 0.369 fF), so that their feedthrough cancels.
 
 ![core layout](plots/core_layout.png)
 
@@ -135,7 +139,7 @@ doc/plots/core_layout.py).
 | DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
 | LVS, Magic extraction against build/xschem/core.spice | 73 devices and 25 ports match |
 | area (bounding box) | 31 176 µm², 147.3 × 211.7 µm |
-| extracted wiring capacitance | 1657 fF |
+| extracted wiring capacitance | 1670 fF |
 | planted layout fault (the vss line nearest each row drawn across the top plates' stubs) | caught by LVS |
 
 The plates' capacitances below are read from the netlist that `signoff extract

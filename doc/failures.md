@@ -379,3 +379,29 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   79 fF (ap, fn) to vss. xfer gives +0.11 / +0.32 / +0.19 mV per decision, -0.109 / -0.108 /
   -0.096 % and a largest cycle error of 0.42 / 0.22 / 0.26 mV at tt / ss_cold / ff_hot. Without
   the plates' capacitance to vss the same netlist gives +0.30 mV, -0.075 % and 0.29 mV at tt.
+
+## Core layout: the CMFB's phase lines pulled the output CM 3-6 mV low (core)
+- Failed: with the extracted core, startup gave cm_static_mv -3.1 at tt, -6.1 at ff_hot, -5.6
+  at ff_cold and -6.3 at ff_hot_lv, against -0.5 to -1.1 mV with the schematic core.
+- Cause: vcmfb rose to its bus in metal3 under every phase bus and beside the gate risers of
+  MS4 (cm2) and MD4 (cm2b), and took 0.45 fF from cm2 and 0.80 fF from cm2b. Removing the
+  couplings from the extracted netlist one at a time showed that only those onto vcmfb count
+  (those onto st and sb moved the figure by 0.2 mV or less). At ff_hot each fF from cm2 or
+  cm2d moves the output CM by +8.1 mV and each fF from cm2b or cm2db by -8.1 mV; the cm1
+  lines give 2.8 mV per fF, again of opposite signs for a line and its complement. What
+  counts is therefore each line's coupling less its complement's, -0.36 fF for cm2.
+- Fix: each vcmfb riser is metal2 under a metal3 strip tied to a new vss bus that lies between
+  the phase buses and the rest of the channel. That left cm2 at 0.18 fF and cm2b at 0.37 fF
+  (ff_hot -4.4 mV, tt -1.7 mV), nearly all of it at the devices, since each MD4 has two vcmfb
+  sides next to its gate and each MS4 one. A vcmfb riser on both sides of MD4, so that no
+  strap crossed its gate, changed nothing, and drawing the switches without their unused
+  bottom gate pads lowered both couplings alike; neither was kept. A short metal2 arm of
+  vcmfb ending under each MS4 gate riser adds the missing side: cm2 0.365 fF, cm2b 0.369 fF,
+  and every other phase line 0.06 fF or less. cm_static_mv is now -0.5 (tt), +1.9 (ss_cold),
+  -2.9 (ff_hot), +1.6 (ss_hot), -2.3 (ff_cold), -3.4 (ff_hot_lv), -2.0 (ff_rchigh) and
+  +1.2 (ss_rclow), within 0.5 mV of vcmfb - vbn at each corner.
+- Left: the rest of the error at the ff corners is vcmfb - vbn (-2.4 to -3.5 mV), which the
+  extracted netlist gives with no wiring capacitance at all. The extraction draws the OTA's
+  sinks as single fingers, and at ff_hot six fingers of 3.25/2 um carry 1.6 % more current
+  than one device of nf = 6 at the same bias (0.1 % at tt), while the bias cell's copy stays
+  nf = 4 in its schematic. The sinks then need a lower vcmfb than the copy gives.
