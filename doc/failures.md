@@ -399,7 +399,8 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   vcmfb ending under each MS4 gate riser adds the missing side: cm2 0.365 fF, cm2b 0.369 fF,
   and every other phase line 0.06 fF or less. cm_static_mv is now -0.5 (tt), +1.9 (ss_cold),
   -2.9 (ff_hot), +1.6 (ss_hot), -2.3 (ff_cold), -3.4 (ff_hot_lv), -2.0 (ff_rchigh) and
-  +1.2 (ss_rclow), within 0.5 mV of vcmfb - vbn at each corner.
+  +1.2 (ss_rclow), within 0.5 mV of vcmfb - vbn at each corner. conv at tt gives the same
+  codes as before the change (err_lsb 1, at 12 % and 88 %; no unresolved or wrong decision).
 - Left: the rest of the error at the ff corners is vcmfb - vbn (-2.4 to -3.5 mV), which the
   extracted netlist gives with no wiring capacitance at all. The extraction draws the OTA's
   sinks as single fingers, and at ff_hot six fingers of 3.25/2 um carry 1.6 % more current
