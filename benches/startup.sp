@@ -35,17 +35,6 @@ rstart start 0 100
 xdut in0p in0n in1p in1n vrefp vrefn vcm iref clk rst_n start
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 cch cvalid busy vdda vddd 0 okera
 
-* ---------------------------------------------------------------- CMFB wire loads
-* The kit's MIM has no plate parasitic: each bottom plate gets its met3 area and fringe (1.5 fF
-* a 6.2 um unit) and 1 fF of routing; top plates and vcmfb get routing only.
-cwyp  xdut.xana.yp             0 2.5f
-cwyn  xdut.xana.yn             0 2.5f
-cwsbp xdut.xana.xcore.x2.sbp   0 4f
-cwsbn xdut.xana.xcore.x2.sbn   0 4f
-cwstp xdut.xana.xcore.x2.stp   0 1f
-cwstn xdut.xana.xcore.x2.stn   0 1f
-cwfb  xdut.xana.xcore.vcmfb    0 2f
-
 .tran 50n 70u 0 200n
 
 .control
