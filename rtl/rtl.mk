@@ -2,7 +2,7 @@
 #   make cosim   builds build/cosim/okera_cosim.vvp, the sequencer as ngspice's d_cosim loads it,
 #                and build/cosim/okera_cosim2.vvp, two sequencers for benches with two converters
 #                (.model ... d_cosim simulation="ivlng" sim_args=["build/cosim/okera_cosim.vvp"])
-#   make seq     builds and runs the self-checking bench around the ideal loop model and the
+#   make seq     builds and runs the self-checking bench around the model with ideal parameters and the
 #                reset test; its last two lines are "failures = N" and "unknown_outputs = N".
 #                A bench that does not reach its end exits non-zero and prints neither.
 
@@ -11,7 +11,7 @@ VVP       ?= vvp
 IVFLAGS   := -g2012 -Wall -Wno-timescale
 
 SEQ_RTL   := rtl/okera_seq.sv
-SEQ_MODEL := model/okera_loop.sv
+SEQ_MODEL := model/okera_model.sv
 SEQ_TB    := tests/seq/okera_seq_tb.sv tests/seq/okera_seq_reset_tb.sv
 
 .PHONY: cosim seq

@@ -4,7 +4,7 @@
 // comparator outputs are x until rst_n falls between two clock edges. From that instant on, all
 // 35 outputs (sw[20:0], cmp_clk, code[9:0], code_ch, code_valid, busy) are checked on every
 // change and four times a clock, through the reset, its release, two frames converting
-// around the ideal loop model, a reset in the middle of a word and a frame after it. The
+// around the model with ideal parameters, a reset in the middle of a word and a frame after it. The
 // comparator inputs are x whenever busy is low, and start is x while rst_n is low: inputs the
 // sequencer must not let through. unknown_outputs = the number of output bits seen unknown
 // at least once; each is reported by name at its first sighting.
@@ -39,7 +39,7 @@ module okera_seq_reset_tb (
       .sw(sw), .cmp_clk(cmp_clk), .code(code), .code_ch(code_ch), .code_valid(code_valid),
       .busy(busy));
 
-  okera_loop #(.T_DECIDE(20.0)) loop (
+  okera_model #(.T_DECIDE(20.0)) model (
       .sw(sw), .cmp_clk(cmp_clk), .vin0(vin0), .vin1(vin1),
       .cmp_hi(hi_m), .cmp_lo(lo_m), .y(y));
 

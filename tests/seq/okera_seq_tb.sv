@@ -1,4 +1,4 @@
-// Self-checking bench of okera_seq around the ideal loop model (model/okera_loop.sv).
+// Self-checking bench of okera_seq around the model with ideal parameters (model/okera_model.sv).
 //
 // It checks, and reports each miss by name:
 //   codes     every conversion against floor(Vin/LSB) + 512, clamped to 0..1023: mid-scale
@@ -55,7 +55,7 @@ module okera_seq_tb;
       .busy(busy));
 
   // Ideal loop; the comparators decide 20 ns after the strobe (the cell's budget).
-  okera_loop #(.VREF(VREF), .T_DECIDE(20.0)) loop (
+  okera_model #(.VREF(VREF), .T_DECIDE(20.0)) model (
       .sw(sw), .cmp_clk(cmp_clk), .vin0(vin0), .vin1(vin1),
       .cmp_hi(cmp_hi), .cmp_lo(cmp_lo), .y(y));
 
@@ -526,12 +526,12 @@ module okera_seq_tb;
       if (got_t[0] != r0 + 30.5*T || got_t[1] != r0 + 62.5*T)
         fail($sformatf("frame %s / %s: code_valid at %0t and %0t, expected F_30 of each word (%0t, %0t)",
                        name0, name1, got_t[0], got_t[1], r0 + 30.5*T, r0 + 62.5*T));
-      if (loop.t_sample[0] != r0 + 1.5*T)
+      if (model.t_sample[0] != r0 + 1.5*T)
         fail($sformatf("frame %s / %s: ch0 sampled at %0t, expected F_1 = %0t", name0, name1,
-                       loop.t_sample[0], r0 + 1.5*T));
-      if (loop.t_sample[1] - loop.t_sample[0] != 32.0*T)
+                       model.t_sample[0], r0 + 1.5*T));
+      if (model.t_sample[1] - model.t_sample[0] != 32.0*T)
         fail($sformatf("frame %s / %s: ch1 sampled %0t ns after ch0, expected 32 clocks",
-                       name0, name1, loop.t_sample[1] - loop.t_sample[0]));
+                       name0, name1, model.t_sample[1] - model.t_sample[0]));
       n_codes_checked += 2;
       if (show) begin
         $display("code %-6s ch0 = %4d (expected %4d)", name0, got_code[0], e0);

@@ -32,7 +32,7 @@ turn through a 2:1 mux, ch1 sampled exactly 32 µs after ch0. Full scale is 1 V 
 | `comparator` (×2), `cmpref`, `tgate`, `brkdly`, `mkdly`, `bias` | xschem | cells/*.sch |
 | `mux2`, `okera` (the converter) | SPICE above the cells | spice/mux2.spice, spice/okera.spice |
 | `okera_seq` (sequencer) | SystemVerilog | rtl/okera_seq.sv (rtl/okera_cosim.sv wraps it for ngspice's d_cosim) |
-| loop model (the ideal seed of the behavioural model) | real-number SystemVerilog | model/okera_loop.sv |
+| behavioural model and its Icarus driver | real-number SystemVerilog | model/okera_model.sv, model/okera_model_run.sv |
 | benches | plain ngspice decks; the seq bench in Icarus | benches/, tests/seq/ |
 | sign-off configuration | `signoff` | signoff/okera.toml (kind models), signoff/pending |
 | `core` layout | Magic Tcl with the kit's generators (`make layout`) | layout/core.tcl, signoff/okera_core.toml (kind analog) |
