@@ -89,14 +89,20 @@ module okera_model #(
     return inv_a[i] + f * (inv_a[i+1] - inv_a[i]);
   endfunction
 
-  // F(y) = integral of 1/A from 0 to y (trapezoids on a fine grid; exact for a constant gain)
+  // F(y) = integral of 1/A from 0 to y, exact over the linear pieces
   function automatic real input_error(input real v);
-    real s, h;
+    real lo, hi, l, h, s;
+    real knee [7];
+    knee = '{-1.0e9, -0.5, -0.25, 0.0, 0.25, 0.5, 1.0e9};
+    lo = (v < 0.0) ? v : 0.0;
+    hi = (v < 0.0) ? 0.0 : v;
     s = 0.0;
-    h = v / 16.0;
-    for (int j = 0; j < 16; j++)
-      s += 0.5 * h * (inv_gain(j*h) + inv_gain((j+1)*h));
-    return s;
+    for (int j = 0; j < 6; j++) begin
+      l = (lo > knee[j]) ? lo : knee[j];
+      h = (hi < knee[j+1]) ? hi : knee[j+1];
+      if (h > l) s += 0.5 * (h - l) * (inv_gain(l) + inv_gain(h));
+    end
+    return (v < 0.0) ? -s : s;
   endfunction
 
   // Y of a closed phase: Vos - F(y) = (Q + b*y + r)/k, by Newton's method from the ideal y.
@@ -104,7 +110,7 @@ module okera_model #(
     real v, g, dg;
     v = (k*VOS - q - r) / b;
     if (ideal_gain) return v;
-    for (int n = 0; n < 4; n++) begin
+    for (int n = 0; n < 3; n++) begin
       g  = VOS - input_error(v) - (q + b*v + r) / k;
       dg = -inv_gain(v) - b / k;
       v  = v - g / dg;
