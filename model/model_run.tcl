@@ -1,15 +1,21 @@
 # ----------------------------------------------------------------------------
 # model_run.tcl  builds and runs the model with a parameter set
 # ----------------------------------------------------------------------------
-# tclsh model/model_run.tcl sndr PARAMS DIR [NAME=VALUE ...]
-# tclsh model/model_run.tcl ramp PARAMS DIR [NAME=VALUE ...]
+# tclsh model/model_run.tcl JOB PARAMS DIR [NAME=VALUE ...]
+#   sndr      SNDR of the sine and of the mains wave
+#   ramp      INL and DNL of every code on a slow ramp, noise off (DIR/inl_dnl.txt)
+#   gain      SNDR and the four levels' code errors with the OTA's lowest gain 66 .. 80 dB
+#   noise     SNDR with noise off and on, and with C1-C3 of 1.0 and 1.5 pF
+#   offset    mid-scale offset against the OTA's offset
 set model_dir [file dirname [file normalize [info script]]]
 source [file join $model_dir .. meas spectrum.tcl]
+source [file join $model_dir .. meas linearity.tcl]
+source [file join $model_dir .. meas okera_meas.tcl]
 
 namespace eval model {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable names {VREF GAIN_N050 GAIN_N025 GAIN_000 GAIN_P025 GAIN_P050 VOS OS_HI OS_LO
-                    OS_SIGN E_REF SETTLE C2_C1 C3_C1 CP_C1 NOISE_IN NOISE_X NOISE_P1 NOISE_P2
+                    OS_SIGN E_REF E_GAIN E_OFS SETTLE C2_C1 C3_C1 CP_C1 NOISE_IN NOISE_X NOISE_P1 NOISE_P2
                     NOISE_P3 SEED}
     variable noise_names {NOISE_IN NOISE_X NOISE_P1 NOISE_P2 NOISE_P3}
     # 16 cycles of 60 Hz, after two frames that settle nothing but the sequencer's start
@@ -129,6 +135,43 @@ proc model::levels {params dir frames} {
     return [list [spectrum::read_codes $codes 0] [spectrum::read_codes $codes 1]]
 }
 
+# slow ramp over the range and 2 LSB past it, 8 points an LSB, two points a frame
+proc model::ramp {params dir} {
+    file mkdir $dir
+    set points {}
+    for {set i -4112} {$i < 4112} {incr i} { lappend points [expr {($i + 0.5) / 8.0 / 1024.0}] }
+    set frames {}
+    foreach {a b} $points { lappend frames [list $a $b] }
+    lassign [levels $params $dir $frames] c0 c1
+    set path [file join $dir ramp.txt]
+    set f [open $path w]
+    foreach {a b} $points x $c0 y $c1 { puts $f "$a $x\n$b $y" }
+    close $f
+    return $path
+}
+
+# the gain table scaled so that its lowest level reads db
+proc model::with_gain {params db} {
+    set keys {GAIN_N050 GAIN_N025 GAIN_000 GAIN_P025 GAIN_P050}
+    set low 1e30
+    foreach k $keys { set low [expr {min($low, [dict get $params $k])}] }
+    if {$low <= 0} { error "the gain table is ideal: nothing to scale" }
+    foreach k $keys { dict set params $k [expr {[dict get $params $k] / $low * pow(10.0, $db / 20.0)}] }
+    return $params
+}
+
+# code errors of the four levels as the specification defines them, mid-scale on ch0
+proc model::level_errors {params dir} {
+    set vin(mid) [expr {0.5 / 1024.0}]
+    foreach l {0.12 0.38 0.63 0.88} { set vin($l) [expr {$l - 0.5}] }
+    lassign [levels $params $dir [list [list $vin(mid) $vin(0.12)] [list $vin(0.38) $vin(0.63)] \
+                                       [list $vin(0.88) $vin(mid)]]] c0 c1
+    set r [okera::code_errors [list [list 0 mid [lindex $c0 0]] [list 1 0.12 [lindex $c1 0]] \
+              [list 0 0.38 [lindex $c0 1]] [list 1 0.63 [lindex $c1 1]] [list 0 0.88 [lindex $c0 2]] \
+              [list 1 mid [lindex $c1 2]]]]
+    return $r
+}
+
 # ---------------------------------------------------------------- command line
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
@@ -141,6 +184,44 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 puts [format "sndr_sine_db = %.3f" $s]
                 puts [format "sndr_mains_db = %.3f" $m]
                 puts [format "sndr_db = %.3f" [expr {min($s, $m)}]]
+            }
+            ramp {
+                set t [linearity::inl_dnl [linearity::read_ramp [model::ramp $p $dir]]]
+                set f [open [file join $dir inl_dnl.txt] w]
+                foreach r $t { puts $f [format "%d %.4f %.4f" {*}$r] }
+                close $f
+                puts [format "inl_lsb = %.3f" [linearity::worst $t 1]]
+                puts [format "dnl_lsb = %.3f" [linearity::worst $t 2]]
+            }
+            gain {
+                for {set db 66} {$db <= 80} {incr db 2} {
+                    set q [model::with_gain $p $db]
+                    set r [model::level_errors $q [file join $dir g$db]]
+                    set e {}
+                    foreach x [dict get $r errors] { lappend e [format "%s:%+d" [lindex $x 1] [lindex $x 2]] }
+                    lassign [model::sndr $q [file join $dir g$db]] s m
+                    puts [format "gain %d dB: sndr %.2f dB (sine %.2f, mains %.2f), offset %d LSB, errors %s" \
+                              $db [expr {min($s, $m)}] $s $m [dict get $r offset] [join $e " "]]
+                }
+            }
+            noise {
+                lassign [model::sndr [model::quiet $p] [file join $dir off]] s m
+                puts [format "noise off:       sndr %.2f dB (sine %.2f, mains %.2f)" [expr {min($s, $m)}] $s $m]
+                lassign [model::sndr $p [file join $dir on]] s m
+                puts [format "noise on, 1.25 pF: sndr %.2f dB (sine %.2f, mains %.2f)" [expr {min($s, $m)}] $s $m]
+                foreach c {1.0 1.5} {
+                    set q $p
+                    foreach k $model::noise_names { dict set q $k [expr {[dict get $p $k] * sqrt(1.25 / $c)}] }
+                    lassign [model::sndr $q [file join $dir c$c]] s m
+                    puts [format "noise on, %.2f pF: sndr %.2f dB (sine %.2f, mains %.2f)" $c [expr {min($s, $m)}] $s $m]
+                }
+            }
+            offset {
+                foreach vos {0.0 0.5e-3 1.0e-3 2.0e-3} {
+                    set r [model::level_errors [dict replace $p VOS $vos] [file join $dir v$vos]]
+                    puts [format "vos %.1f mV: mid-scale offset %d LSB (%.2f Vos)" [expr {$vos * 1e3}] \
+                              [dict get $r offset] [expr {$vos > 0 ? [dict get $r offset] * 1024.0 / 1e3 / ($vos * 1e3) : 0.0}]]
+                }
             }
             default { error "unknown job $what" }
         }

@@ -14,6 +14,10 @@
 // Over P1 -> P2 -> P3 -> P1 the ideal loop gives Y' = 2Y - d*Vref (cycle 1: Y = Vin), so
 // code = floor(Vin/LSB) + 512 with every parameter at its default.
 //
+// One cycle of the transistor loop, fitted as Y' = 2V - d*Vref + E_REF*d + E_GAIN*V + E_OFS, is
+// met by putting on the reference and on C1's sample in P3 what the model's own gain leaves
+// of each term.
+//
 // Settling leaves the fraction SETTLE of each phase's step from the gap state. Noise is one
 // normal sample per sampling, rms from .noise in that configuration (an estimate: ngspice has
 // no periodic noise analysis): C1 on the input, X when X-Y opens, C3 in P1, C2 in P2, C1 in P3.
@@ -33,6 +37,8 @@ module okera_model #(
     parameter real    OS_LO     = 0.0,    // V at Y, comparator lo at -Vref/4
     parameter real    OS_SIGN   = 0.0,    // V at Y, comparator hi on the mid tap (cycle 10)
     parameter real    E_REF     = 0.0,    // V, reference error per decision, Y' = 2V - d*Vref + d*e_ref
+    parameter real    E_GAIN    = 0.0,    // residue gain error per cycle, Y' = 2V + e_gain*V
+    parameter real    E_OFS     = 0.0,    // V, residue offset per cycle
     parameter real    SETTLE    = 0.0,    // fraction of a phase's step left at its window's end
     parameter real    C2_C1     = 1.0,
     parameter real    C3_C1     = 1.0,
@@ -130,7 +136,7 @@ module okera_model #(
   // ---------------------------------------------------------------- state
   real vC1, vC2, vC3;
   real x;
-  real e_extra;               // E_REF less the part that the model's own gain already gives
+  real e_extra, g_extra, o_extra;   // what the cycle's terms add to the model's own
 
   // Sample instants, for the benches
   realtime t_sample[2];
@@ -166,7 +172,7 @@ module okera_model #(
     y  = yf + SETTLE * (y - yf);
     x  = (q + C3*y) / K3;
     vC3 = y - x;
-    vC1 = y + normal(NOISE_P3);
+    vC1 = y * (1.0 + g_extra) + o_extra + normal(NOISE_P3);
   endtask
 
   // X at rest in unity feedback, Y = X
@@ -174,9 +180,7 @@ module okera_model #(
     return output_of(0.0, 1.0, 0.0, 1.0);
   endfunction
 
-  // ---------------------------------------------------------------- own reference error
-  // Finite gain alone gives a per-decision error; only what the measured E_REF adds to it is
-  // put on the reference, so that one cycle of the model shows E_REF in all.
+  // ---------------------------------------------------------------- own cycle terms
   task automatic cycle_from(input real v, input real d, output real v_next);
     vC1 = v; vC2 = 0.0; vC3 = 0.0; x = 0.0; y = 0.0;
     phase_p1();
@@ -193,16 +197,20 @@ module okera_model #(
   assign cfg = sw[14:0];
 
   initial begin
-    real up, down;
+    real up, down, zero, big;
     inv_a[0] = inv(GAIN_N050); inv_a[1] = inv(GAIN_N025); inv_a[2] = inv(GAIN_000);
     inv_a[3] = inv(GAIN_P025); inv_a[4] = inv(GAIN_P050);
     ideal_gain = (inv_a[0] == 0.0 && inv_a[1] == 0.0 && inv_a[2] == 0.0 && inv_a[3] == 0.0 &&
                   inv_a[4] == 0.0);
     quiet = 1'b1;
-    e_extra = 0.0;
+    e_extra = 0.0; g_extra = 0.0; o_extra = 0.0;
     cycle_from(0.0, 1.0, up);
     cycle_from(0.0, -1.0, down);
+    cycle_from(0.0, 0.0, zero);
+    cycle_from(0.25, 0.0, big);
     e_extra = E_REF - (0.5 * (up - down) + VREF);
+    g_extra = E_GAIN - ((big - zero) / 0.25 - 2.0);
+    o_extra = E_OFS - zero;
     quiet = 1'b0;
     vC1 = 0.0; vC2 = 0.0; vC3 = 0.0; x = 0.0; y = 0.0;
     cmp_hi = 1'b0; cmp_lo = 1'b0;

@@ -130,6 +130,8 @@ if {[catch {
     dict set p OS_LO [expr {$fig(offset_lo_mv) * 1e-3}]
     dict set p OS_SIGN [expr {$fig(offset_mid_mv) * 1e-3}]
     dict set p E_REF [expr {$fig(ref_err_mv) * 1e-3}]
+    dict set p E_GAIN [expr {$fig(gain_err_pct) * 1e-2}]
+    dict set p E_OFS [expr {$fig(offset_err_mv) * 1e-3}]
     dict set p SETTLE [expr {abs($fig(settle_frac))}]
     dict set p C2_C1 1.0
     dict set p C3_C1 1.0
