@@ -57,12 +57,14 @@ The first review read the plan before any circuit existed.
      - Static budget did not close with whole codes and 66 dB
      - degrades
      - Per-level budget; A0 >= 78 dB at tt
-     - the model's sweep of A0 (model, pending); ``xfer`` prints the finite-gain terms
+     - ``make model-gain``: SNDR and the four levels' code errors at 66-80 dB (doc/model.md,
+       5.2); ``xfer`` prints the finite-gain terms
    * - R8
      - Noise samplings not counted
      - degrades
      - Noise table; each sampling in the model
-     - the model (pending)
+     - ``model`` bench, its noise from .noise of each sampling; ``make model-noise`` at ff_hot,
+       noise off and on, 1.0 and 1.5 pF (doc/model.md, 5.3)
    * - R9
      - CI time did not close
      - degrades
@@ -72,7 +74,8 @@ The first review read the plan before any circuit existed.
      - Offset per cycle misstated
      - minor
      - Corrected to 2 Vos per cycle, about 3 Vos at mid-scale
-     - the model against ``conv`` offset_lsb (pending)
+     - ``model`` bench, model and transistor mid-scale codes at each corner; ``make
+       model-offset`` gives about -4.1 Vos against the plan's 3 Vos, still open (doc/model.md, 5.4)
 
 2. Review of the first converter
 --------------------------------

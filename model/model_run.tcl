@@ -160,6 +160,29 @@ proc model::with_gain {params db} {
     return $params
 }
 
+# the cycle terms {e_ref e_gain e_ofs} that the model's own gain gives
+proc model::own_terms {params dir} {
+    file mkdir $dir
+    set lv [file join $dir one_level.txt]
+    set f [open $lv w]; puts $f "0 0"; close $f
+    set vvp [build [quiet $params] $dir terms]
+    set out [run $vvp +codes=[file join $dir terms_codes.txt] +frames=1 +levels=$lv +cycle_terms]
+    if {![regexp {okera_model: own cycle terms (\S+) (\S+) (\S+)} $out - r g o]} { error "no cycle terms in: $out" }
+    return [list $r $g $o]
+}
+
+# A gain of db at the lowest level, with the cycle's terms other than the gain's own kept as
+# measured.
+proc model::swept_gain {params db dir} {
+    set q [with_gain $params $db]
+    lassign [own_terms $params [file join $dir measured]] r0 g0 o0
+    lassign [own_terms $q [file join $dir swept]] r1 g1 o1
+    dict set q E_REF [expr {[dict get $params E_REF] - $r0 + $r1}]
+    dict set q E_GAIN [expr {[dict get $params E_GAIN] - $g0 + $g1}]
+    dict set q E_OFS [expr {[dict get $params E_OFS] - $o0 + $o1}]
+    return $q
+}
+
 # code errors of the four levels as the specification defines them, mid-scale on ch0
 proc model::level_errors {params dir} {
     set vin(mid) [expr {0.5 / 1024.0}]
@@ -195,7 +218,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             gain {
                 for {set db 66} {$db <= 80} {incr db 2} {
-                    set q [model::with_gain $p $db]
+                    set q [model::swept_gain $p $db [file join $dir g$db]]
                     set r [model::level_errors $q [file join $dir g$db]]
                     set e {}
                     foreach x [dict get $r errors] { lappend e [format "%s:%+d" [lindex $x 1] [lindex $x 2]] }

@@ -211,6 +211,9 @@ module okera_model #(
     e_extra = E_REF - (0.5 * (up - down) + VREF);
     g_extra = E_GAIN - ((big - zero) / 0.25 - 2.0);
     o_extra = E_OFS - zero;
+    if ($test$plusargs("cycle_terms"))
+      $display("okera_model: own cycle terms %.9e %.9e %.9e", 0.5 * (up - down) + VREF,
+               (big - zero) / 0.25 - 2.0, zero);
     quiet = 1'b0;
     vC1 = 0.0; vC2 = 0.0; vC3 = 0.0; x = 0.0; y = 0.0;
     cmp_hi = 1'b0; cmp_lo = 1'b0;

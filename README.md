@@ -44,7 +44,9 @@ All figures are from one `signoff run signoff/okera.toml`, the one that `.ci/run
 clone of this project with an empty HOME (2208 s wall on this machine's 8 cores), and come
 from the **schematic** (cells netlisted from xschem with junction areas and estimated wire loads,
 every analog block as transistors, the sequencer in Icarus through d_cosim). No block is drawn,
-so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C), ss_cold (1.7 V,
+so nothing here is extracted. The model rows (sndr, sndr_stretch, model_agree) are not from that run: they
+come from one `signoff sim signoff/okera.toml model --samples 0` at each corner, made after it,
+whose transistor parts run the schematic cells with the core extracted (doc/model.md). Corners: tt (1.8 V, 27 °C), ss_cold (1.7 V,
 −40 °C, res and cap high), ff_hot (1.9 V, 85 °C, res and cap low).
 
 | row | requirement | tt | ss_cold | ff_hot | bench | state |
@@ -60,7 +62,9 @@ so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C
 | ota_pm | closed-loop margin ≥ 60°, lowest of IDLE/S, P1–P3, CMFB | 86.4° | 87.4° | 83.2° | ota_loop | met |
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 36.0 µs | 28.0 µs | never (settles at +12.9 mV) | startup | missed at ff_hot: pending |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq (Icarus) | met |
-| sndr, sndr_stretch, model_agree | model | not built | | | model | pending |
+| sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave (model) | 56.90 dB | 57.15 dB | 56.27 dB | model | met (model) |
+| sndr_stretch | SNDR ≥ 59 dB, stretch (model) | 56.90 dB | 57.15 dB | 56.27 dB | model | missed (printed only) |
+| model_agree | model codes within 1 LSB of a transistor run of the levels | 1 LSB | 1 LSB | 1 LSB | model | met |
 | flow_violations, flow_slack_*, seq_area | sequencer through ORFS | not built | | | flow | pending |
 
 Design-review figures of the same run (conv, tt / ss_cold / ff_hot): held decision against the
@@ -83,6 +87,7 @@ that everything that failed stands on signoff/pending.
 ```
 make conv     # the main job: the whole converter on transistors at typical, printing its codes
 make test     # the measurement code's tests, then `signoff run` on each configuration in signoff/
+make model-records   # outside CI: the model bench at three corners, INL/DNL, gain, noise and offset runs
 ```
 
 `.ci/run` installs what it uses, builds everything from source, runs `make test` and prints

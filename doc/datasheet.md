@@ -4,7 +4,8 @@
 Every figure below names the bench that made it and says where it comes from: **schematic**
 (the cells' xschem netlists with junction areas and estimated wire loads, all analog blocks as
 transistors, the sequencer in Icarus through ngspice's d_cosim), **extracted** (the drawn core
-alone, in its own section; the converter still runs its schematic) or **model** (none yet: the real-number model is not built). Figures come from
+alone, in its own section; the converter still runs its schematic) or **model** (the real-number model with its parameters from transistor runs at the same
+corner, doc/model.md). Figures come from
 one `signoff run signoff/okera.toml`, made by `.ci/run` on a clean clone (the run's report is
 build/signoff/okera/report.json there).
 
@@ -43,7 +44,9 @@ All figures are from one `signoff run signoff/okera.toml`, the one that `.ci/run
 clone of this project with an empty HOME (2208 s wall on this machine's 8 cores), and come
 from the **schematic** (cells netlisted from xschem with junction areas and estimated wire loads,
 every analog block as transistors, the sequencer in Icarus through d_cosim). No block is drawn,
-so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C), ss_cold (1.7 V,
+so nothing here is extracted. The model rows (sndr, sndr_stretch, model_agree) come instead from
+one `signoff sim signoff/okera.toml model --samples 0` at each corner, made after that run
+(doc/model.md). Corners: tt (1.8 V, 27 °C), ss_cold (1.7 V,
 −40 °C, res and cap high), ff_hot (1.9 V, 85 °C, res and cap low).
 
 | row | requirement | tt | ss_cold | ff_hot | bench | state |
@@ -59,7 +62,9 @@ so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C
 | ota_pm | closed-loop margin ≥ 60°, lowest of IDLE/S, P1–P3, CMFB | 86.4° | 87.4° | 83.2° | ota_loop | met |
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 36.0 µs | 28.0 µs | never (settles at +12.9 mV) | startup | missed at ff_hot: pending |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq (Icarus) | met |
-| sndr, sndr_stretch, model_agree | model | not built | | | model | pending |
+| sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave (model) | 56.90 dB | 57.15 dB | 56.27 dB | model | met (model) |
+| sndr_stretch | SNDR ≥ 59 dB, stretch (model) | 56.90 dB | 57.15 dB | 56.27 dB | model | missed (printed only) |
+| model_agree | model codes within 1 LSB of a transistor run of the levels | 1 LSB | 1 LSB | 1 LSB | model | met |
 | flow_violations, flow_slack_*, seq_area | sequencer through ORFS | not built | | | flow | pending |
 
 Design-review figures of the same run (conv, tt / ss_cold / ff_hot): held decision against the
@@ -174,7 +179,7 @@ of margin.
 
 ## Not yet
 
-The model (SNDR, agreement with the transistors), the sequencer's OpenROAD flow, the core's
-extraction in the converter, the planted circuit and logic faults and a conv run with the
+The sequencer's OpenROAD flow, the core's
+extraction in the converter, the planted logic fault and a conv run with the
 sequencer's worst allowed output skew are not built; signoff/pending lists them with every row that is not met.
-Noise figures will be estimates from .noise (ngspice's devices are silent in a transient).
+The model's noise figures are estimates from .noise (ngspice's devices are silent in a transient).

@@ -379,3 +379,16 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   79 fF (ap, fn) to vss. xfer gives +0.11 / +0.32 / +0.19 mV per decision, -0.109 / -0.108 /
   -0.096 % and a largest cycle error of 0.42 / 0.22 / 0.26 mV at tt / ss_cold / ff_hot. Without
   the plates' capacitance to vss the same netlist gives +0.30 mV, -0.075 % and 0.29 mV at tt.
+
+## Model: SNDR 56.3-57.2 dB against the 59 dB stretch (model)
+- Failed: the model bench reads 56.90 dB at tt, 57.15 dB at ss_cold and 56.27 dB at ff_hot, so
+  the stretch row (59 dB) is missed at every corner and the sndr row (56 dB) keeps only 0.27 dB
+  at ff_hot. With its noise off the model reads 61.5 dB on the sine.
+- Cause: the charge frozen on X when X-Y opens is the largest noise term. .noise gives
+  228-243 uV rms differential at X in S, and the island keeps C2's c plate as well as Cp, so it
+  enters the input with a weight of (C2 + Cp)/C1 = 1.33, about 300 uV against 75-89 uV for
+  C1's own input sample. The plan's budget took this sampling with a weight of 1 and about
+  190 uV in all.
+- Fix: none yet. The choices are a narrower noise bandwidth of the OTA in S, C1-C3 towards
+  1.5 pF (make model-noise gives the model's figure), or X-Y opened with C2's plate already cut
+  from X. The figures are estimates from .noise.
