@@ -74,8 +74,8 @@ The first review read the plan before any circuit existed.
      - Offset per cycle misstated
      - minor
      - Corrected to 2 Vos per cycle, about 3 Vos at mid-scale
-     - ``model`` bench, model and transistor mid-scale codes at each corner; ``make
-       model-offset`` gives about -4.1 Vos against the plan's 3 Vos, still open (doc/model.md, 5.4)
+     - ``model`` bench, model and transistor mid-scale codes at each corner (0 LSB); ``make
+       model-offset`` gives about 3.7 Vos, the plan's 3 Vos with Cp at X (doc/model.md, 5.4)
 
 2. Review of the first converter
 --------------------------------

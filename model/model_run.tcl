@@ -171,15 +171,14 @@ proc model::own_terms {params dir} {
     return [list $r $g $o]
 }
 
-# A gain of db at the lowest level, with the cycle's terms other than the gain's own kept as
-# measured.
-proc model::swept_gain {params db dir} {
-    set q [with_gain $params $db]
-    lassign [own_terms $params [file join $dir measured]] r0 g0 o0
-    lassign [own_terms $q [file join $dir swept]] r1 g1 o1
-    dict set q E_REF [expr {[dict get $params E_REF] - $r0 + $r1}]
-    dict set q E_GAIN [expr {[dict get $params E_GAIN] - $g0 + $g1}]
-    dict set q E_OFS [expr {[dict get $params E_OFS] - $o0 + $o1}]
+# A parameter set q moved from the measured set p, with the cycle's terms moved by what the
+# model's own loop gives, and the rest of each kept as measured.
+proc model::moved {p q dir} {
+    lassign [own_terms $p [file join $dir measured]] r0 g0 o0
+    lassign [own_terms $q [file join $dir moved]] r1 g1 o1
+    dict set q E_REF [expr {[dict get $p E_REF] - $r0 + $r1}]
+    dict set q E_GAIN [expr {[dict get $p E_GAIN] - $g0 + $g1}]
+    dict set q E_OFS [expr {[dict get $p E_OFS] - $o0 + $o1}]
     return $q
 }
 
@@ -218,7 +217,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             gain {
                 for {set db 66} {$db <= 80} {incr db 2} {
-                    set q [model::swept_gain $p $db [file join $dir g$db]]
+                    set q [model::moved $p [model::with_gain $p $db] [file join $dir g$db]]
                     set r [model::level_errors $q [file join $dir g$db]]
                     set e {}
                     foreach x [dict get $r errors] { lappend e [format "%s:%+d" [lindex $x 1] [lindex $x 2]] }
@@ -241,7 +240,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             offset {
                 foreach vos {0.0 0.5e-3 1.0e-3 2.0e-3} {
-                    set r [model::level_errors [dict replace $p VOS $vos] [file join $dir v$vos]]
+                    set q [model::moved $p [dict replace $p VOS $vos] [file join $dir v$vos]]
+                    set r [model::level_errors $q [file join $dir v$vos]]
                     puts [format "vos %.1f mV: mid-scale offset %d LSB (%.2f Vos)" [expr {$vos * 1e3}] \
                               [dict get $r offset] [expr {$vos > 0 ? [dict get $r offset] * 1024.0 / 1e3 / ($vos * 1e3) : 0.0}]]
                 }

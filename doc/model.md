@@ -175,20 +175,11 @@ like the switches').
 
 With the parameters measured at each corner the model's mid-scale code is 512 (offset
 0 LSB) at tt, ss_cold and ff_hot, as is the transistor run's and conv's offset_lsb. The OTA's
-offset is not measured (its run has no mismatch, so Vos = 0). `make model-offset` gives the
-model's offset term with Vos set by hand: −2, −4 and −8 LSB for 0.5, 1 and 2 mV, about
-−4.1·Vos, against about 3·Vos in the plan. The difference is not yet explained and is listed
-as a miss: the model's X equaliser empties Cp between phases, and Cp adds to each cycle's
-2·Vos, but neither accounts for the sign.
-
-![Model spectrum](plots/model_spectrum.png)
-
-*Spectrum of the model's codes on the mains wave at tt (2048 samples, no window, noise on),
-drawn by doc/plots/model_plots.py (`make model-plots`).*
-
-![Model INL and DNL](plots/model_inl_dnl.png)
-
-*INL and DNL of every code from a slow ramp at tt (noise off), from the same target.*
+offset is not measured (its run has no mismatch, so Vos = 0). `make model-offset` sets Vos by
+hand and moves the cycle's offset term by what the model's own loop gives: +2, +4 and +7 LSB
+for 0.5, 1 and 2 mV, that is 3.6 to 4.1 Vos in whole codes. The model's loop gives Vos on the
+first sample and 2.67·Vos a cycle (the plan's 2·Vos, plus 2·Cp/C1·Vos from the X equaliser
+emptying Cp between phases), about 3.7·Vos at mid-scale against the plan's 3·Vos.
 
 ## 6. Planted fault
 
