@@ -47,6 +47,7 @@ clean:
 # The sequencer's rules (cosim, seq) live beside the RTL.
 -include rtl/rtl.mk
 -include layout/layout.mk
+-include flow/flow.mk
 
 # ---------------------------------------------------------------- runs outside CI
 # Step-control reference: conv with a tight step (gear, trtol 1, reltol 1e-4, 5 ns maximum step) beside

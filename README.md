@@ -32,6 +32,7 @@ turn through a 2:1 mux, ch1 sampled exactly 32 µs after ch0. Full scale is 1 V 
 | `comparator` (×2), `cmpref`, `tgate`, `brkdly`, `mkdly`, `bias` | xschem | cells/*.sch |
 | `mux2`, `okera` (the converter) | SPICE above the cells | spice/mux2.spice, spice/okera.spice |
 | `okera_seq` (sequencer) | SystemVerilog | rtl/okera_seq.sv (rtl/okera_cosim.sv wraps it for ngspice's d_cosim) |
+| `okera_seq` layout | ORFS sky130hd | flow/config.mk, flow/okera_seq.sdc, flow/flow.tcl (`make flow`) |
 | loop model (the ideal seed of the behavioural model) | real-number SystemVerilog | model/okera_loop.sv |
 | benches | plain ngspice decks; the seq bench in Icarus | benches/, tests/seq/ |
 | sign-off configuration | `signoff` | signoff/okera.toml (kind models), signoff/pending |
@@ -61,7 +62,7 @@ so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 36.0 µs | 28.0 µs | never (settles at +12.9 mV) | startup | missed at ff_hot: pending |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq (Icarus) | met |
 | sndr, sndr_stretch, model_agree | model | not built | | | model | pending |
-| flow_violations, flow_slack_*, seq_area | sequencer through ORFS | not built | | | flow | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast, seq_area | sequencer through ORFS, routed | 0 violations; slack 0.320 ns slow, 0.164 ns fast; 11,581 µm² | | | flow (OpenROAD) | met |
 
 Design-review figures of the same run (conv, tt / ss_cold / ff_hot): held decision against the
 registered d, 0 mismatches of 90 at each corner; each bottom-plate partner opens 3.3–3.7 ns
@@ -76,7 +77,8 @@ against the plan's 1 µs/s. The CI log prints the wall time of each `signoff run
 ## Set-up
 
 The machine needs ngspice 45 with d_cosim and Icarus Verilog, xschem, tclsh with tcllib, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command (`signoff help`).
+SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (with OpenROAD, Yosys
+and KLayout), and `signoff`, the project's sign-off command (`signoff help`).
 `signoff run` ends with one verdict line: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means
 that everything that failed stands on signoff/pending.
 

@@ -60,7 +60,7 @@ so nothing here is extracted; the model is not built. Corners: tt (1.8 V, 27 °C
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 36.0 µs | 28.0 µs | never (settles at +12.9 mV) | startup | missed at ff_hot: pending |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq (Icarus) | met |
 | sndr, sndr_stretch, model_agree | model | not built | | | model | pending |
-| flow_violations, flow_slack_*, seq_area | sequencer through ORFS | not built | | | flow | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast, seq_area | sequencer through ORFS, routed | 0 violations; slack 0.320 ns slow, 0.164 ns fast; 11,581 µm² | | | flow (OpenROAD) | met (not from the CI run above: `signoff sim signoff/okera.toml flow --corner tt`) |
 
 Design-review figures of the same run (conv, tt / ss_cold / ff_hot): held decision against the
 registered d, 0 mismatches of 90 at each corner; each bottom-plate partner opens 3.3–3.7 ns
@@ -172,9 +172,53 @@ is the switched CMFB. Its CS of 322 fF, refreshed once every 4 µs, loads each o
 about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.5 dB
 of margin.
 
+## Sequencer layout (routed)
+
+The sequencer okera_seq goes through the kit's stock OpenROAD flow (ORFS, platform sky130hd)
+by `make flow`, which runs flow/flow.tcl on the configuration flow/config.mk and the
+constraints flow/okera_seq.sdc. The flow repairs the slow and the fast corner together. The
+figures come from one OpenROAD session a corner on the routed design with its extracted
+parasitics, a 5 % derate on cells and nets (early 0.95, late 1.05) and propagated clocks.
+
+The slow corner is ss_n40C_1v60, the view just below the product's 1.7 V; at 1.6 V its flops
+and rising edges are slower than those of ss_100C_1v60, and −40 °C is inside the product's
+range. The fast corner is ff_n40C_1v95, whose flops are quicker than at 100 °C, so hold is
+closest there.
+
+The constraints are listed below.
+
+| item | constraint |
+|---|---|
+| clock | 1 MHz, 50 % duty, 1 ns setup uncertainty |
+| cmp_hi, cmp_lo | valid 2 to 44 ns after the rising edge that strobes the comparators; registered at the falling edge |
+| start, rst_n | asynchronous: at most 20 ns to the first flop, no hold check |
+| outputs | each within 20 ns of the clock edge that moves it, never before it; 30 fF load |
+| design rules | max transition 1 ns, max fanout 12, with Liberty's own limits |
+
+The figures of `signoff sim signoff/okera.toml flow --corner tt` are given in the next table.
+
+| figure | value |
+|---|---|
+| violations: detailed router's DRC, KLayout DRC of the GDS, antennas, max slew, capacitance and fanout at both corners | 0 |
+| worst slack at ss_n40C_1v60 (setup 15.94 ns, hold 0.320 ns) | 0.320 ns |
+| worst slack at ff_n40C_1v95 (setup 18.07 ns, hold 0.164 ns) | 0.164 ns |
+| block (die) area, 107.6 × 107.6 µm at 40 % core utilisation | 11,581 µm² |
+| standard-cell area | 5,074 µm² |
+| largest clock-to-output difference between a constant-potential enable and a partner on its capacitor, ss_n40C_1v60 | 0.611 ns (ac against bm1, rising) |
+
+Setup slack is what is left of the outputs' 20 ns budget. Hold is set at both corners by the
+removal check of the internal reset (rst_q) at a switch flop. The pairs compared for the skew
+are fc with ey, cx with dy, and ac with bm0, bm1 and xy; each enable's delay is its longest
+path from either clock edge. The flow took 4 min 40 s of wall time and 577 s of CPU on
+this machine's 8 cores, shared with other runs.
+
+![sequencer layout](plots/seq_layout.png)
+
+*The routed sequencer, 107.6 µm square (drawn by `make flow-plot` from the flow's GDS).*
+
 ## Not yet
 
-The model (SNDR, agreement with the transistors), the sequencer's OpenROAD flow, the core's
-extraction in the converter, the planted circuit and logic faults and a conv run with the
+The model (SNDR, agreement with the transistors), the core's
+extraction in the converter, the planted circuit fault that moves a model figure and a conv run with the
 sequencer's worst allowed output skew are not built; signoff/pending lists them with every row that is not met.
 Noise figures will be estimates from .noise (ngspice's devices are silent in a transient).
