@@ -32,3 +32,8 @@ export BUFFER_PORTS_ARGS      = -buffer_cell sky130_fd_sc_hd__buf_2
 # of the global placer are off, which takes two minutes off the flow.
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+
+# ---------------------------------------------------------------- threads
+# Two threads: on 500 cells the placer and router spend more time in thread start-up and
+# waiting than in work, and CI runs other benches beside the flow.
+export NUM_CORES              = 2

@@ -209,8 +209,8 @@ The figures of `signoff sim signoff/okera.toml flow --corner tt` are given in th
 Setup slack is what is left of the outputs' 20 ns budget. Hold is set at both corners by the
 removal check of the internal reset (rst_q) at a switch flop. The pairs compared for the skew
 are fc with ey, cx with dy, and ac with bm0, bm1 and xy; each enable's delay is its longest
-path from either clock edge. The flow took 4 min 40 s of wall time and 577 s of CPU on
-this machine's 8 cores, shared with other runs.
+path from either clock edge. The flow runs on two threads; `make flow` took 3 min 22 s of wall time and 286 s of
+CPU on this machine, shared with other runs (detailed routing 88 s, its pin access 34 s of it).
 
 ![sequencer layout](plots/seq_layout.png)
 
