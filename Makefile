@@ -51,6 +51,7 @@ clean:
 -include rtl/rtl.mk
 -include layout/layout.mk
 -include model/model.mk
+-include flow/flow.mk
 
 # ---------------------------------------------------------------- runs outside CI
 # Step-control reference: conv with a tight step (gear, trtol 1, reltol 1e-4, 5 ns maximum step) beside
