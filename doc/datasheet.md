@@ -131,7 +131,88 @@ TBD_BLOCKS
 
 ## 8. Core layout
 
-TBD_LAYOUT
+The core (OTA, CMFB and capacitor array) is drawn in Magic by layout/core.tcl, with the kit's
+device generators and explicit wires, and `make layout` writes build/layout/core.gds. The
+capacitor array lies above the OTA and the CMFB. Its 24 units of C1, C2 and C3 (12.35 µm
+cap_mim_m3_1, four a capacitor) form a 6 × 4 common-centroid block in which every capacitor has
+one unit in each row, its p and n units side by side, and the column centroid in the middle. A
+ring of 24 dummy units, both plates on vss, surrounds it. In the OTA the matched pairs stand
+side by side (M3|M4, M5|M6, M7|M8, M9|M10) and the input pair is a cross-coupled quad of
+two-finger halves.
+
+The converter's result follows from charge on plates that float in some phases, so no plate
+may couple to a plate of another capacitor, and every plate is shielded. Each signal unit sits
+in a window of a vss frame of metal3 (the bottom-plate metal) 1.35 µm clear of its capm, and a
+metal4 vss line stands in every column gap. The dummies lie inside the frame. The block is
+split between its third and fourth columns by a field of twelve metal2 trunks, one per plate,
+with a vss line between any two. The channels between the rows carry the top plates of the row
+below and the bottom plates of the row above to the field, on metal4 tracks that each run
+between two metal4 vss lines. On each side of the field the tracks of a row nest, the unit
+nearest the field on the track nearest its row, so that a stub crosses only vss lines, which
+are broken around it. A metal3 vss sheet lies between the tracks and the trunks where they
+cross in the field. The channels themselves hold no metal3, because a plate's capacitance to
+vss loads Y or X and moves the residue: with a metal3 sheet under every track each plate had
+105–127 fF to vss, and ref_err at tt (below) was −0.10 mV. C2, whose top plate d is the most
+sensitive to that load, sits next to the field and has the shortest tracks.
+
+The CMFB is a separate procedure of the script and lies east of the OTA, inside the array's
+width. Its phase drivers stand in a row at the bottom under a channel of their own. The
+switches stand in a second row under the main channel, mirrored about the vbn riser between
+MS2p and MS2n. The ten MIM units (6.2 µm) form one row over the switches: each side's CS is a
+2 × 2 block of mirror-image units on its own side, and CCp and CCn stand side by side in the
+middle. The switches' sb risers end on the CS bottom plates. vcmfb runs to the OTA between yp
+and yn, so that it couples to both alike. vcmfb floats and is set by charge alone, so its
+risers are metal2 under metal3 strips tied to a vss bus that separates the phase buses from
+the rest of the channel. What is left of each phase line's coupling onto vcmfb sits at the
+switches, and a short arm of vcmfb under each MS4 gate riser makes cm2's coupling equal to that
+of its complement cm2b (0.365 and 0.369 fF), so that their feedthrough cancels.
+
+![core layout](plots/core_layout.png)
+
+The figures below come from `signoff run signoff/okera_core.toml` (the picture from
+doc/plots/core_layout.py).
+
+| item | result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | no violation (antenna and density rules not run) |
+| LVS, Magic extraction against build/xschem/core.spice | 73 devices and 25 ports match |
+| area (bounding box) | 31 176 µm², 147.3 × 211.7 µm |
+| extracted wiring capacitance | 1670 fF |
+| planted layout fault (the vss line nearest each row drawn across the top plates' stubs) | caught by LVS |
+
+The plates' capacitances below are read from the netlist that `signoff extract
+signoff/okera_core.toml core` writes (Magic, capacitance only).
+
+| capacitance | extracted |
+|---|---|
+| between plates of different capacitors, or of the two sides (largest of the 60 pairs) | 0.023 fF (track ends facing across the field, such as bp–en and dp–ep) |
+| from xp or xn to any plate | none |
+| between the two plates of one capacitor, beside its MIM units | 53.5–53.6 fF |
+| from a plate to vss | 47 fF (dp, dn) to 79 fF (ap, fn) |
+
+With this extraction in the converter, the `xfer` bench of tests/crossings/crossings.toml
+(decisions set by the bench, `make xfer`) fits each cycle's error Y(k+1) − (2·Y(k) − d(k)·Vref)
+to an offset, a gain error and an error per decision (ref_err), and gives the largest single
+error (cycle_err).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ref_err (mV per decision) | +0.11 | +0.32 | +0.19 |
+| gain_err (%) | −0.109 | −0.108 | −0.096 |
+| cycle_err (mV) | 0.42 | 0.22 | 0.26 |
+
+The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
+clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +0.5 V.
+
+| figure | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| core_gain, extracted (dB) | 67.7 | 67.5 | 67.7 | ≥ 66 |
+
+The same bench gives 68.4 dB on the schematic at tt and 68.3 dB at ss_cold, against 79.3 dB
+from ota_ac, whose bench holds the output common mode with an ideal amplifier. The difference
+is the switched CMFB. Its CS of 322 fF, refreshed once every 4 µs, loads each output like
+about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.5 dB
+of margin.
 
 ## 9. Integration notes
 

@@ -59,7 +59,8 @@ The clock of the model runs at 998.4 kHz, so a frame of 130 clocks is exactly 1/
 each 60 Hz cycle takes exactly 128 samples. The input is evaluated at the real instant at which
 each channel's C1 is fixed, so ch1 is sampled 32 clocks after ch0, as on the chip.
 
-The mains wave (tests/cases/mains_wave.txt) takes the individual harmonic levels of EN 50160
+The mains wave (tests/cases/mains_wave.txt) takes the individual harmonic levels of "Voltage
+characteristics of electricity supplied by public distribution networks" (section on harmonic voltage)
 up to the 25th with all phases zero, scaled to a −1 dBFS peak. Coherent sampling with 128
 samples a cycle repeats one cycle's quantisation error, so part of it falls on the harmonics'
 bins, which count as signal on the mains wave.
