@@ -212,6 +212,22 @@ are fc with ey, cx with dy, and ac with bm0, bm1 and xy; each enable's delay is 
 path from either clock edge. The flow runs on two threads; `make flow` took 3 min 22 s of wall time and 286 s of
 CPU on this machine, shared with other runs (detailed routing 88 s, its pin access 34 s of it).
 
+`make skew_conv` runs conv (schematic, outside CI) with that skew, 0.611 ns, added to ac, cx
+and fc by a digital buffer between the sequencer and their bridges, so that each
+constant-potential switch opens that much later against all its partners. Its results are
+given in the next table, beside a conv run at tt on the same sources without the skew.
+
+| figure | tt, skewed | ss_cold, skewed | tt, no skew |
+|---|---|---|---|
+| err_lsb | 1 LSB | 1 LSB | 1 LSB (the same ten codes) |
+| unresolved | 0 | 0 | 0 |
+| wrong_decisions | 0 | 0 | 0 |
+| shortest break-delay order (fc to dc) | 2.87 ns | 3.71 ns | 3.52 ns |
+| per-cycle error, cycle_err_mv | 0.439 mV | 0.176 mV | 0.386 mV |
+
+The 1 LSB at tt is the 12 % level on both channels (code 123), with and without the skew; the
+skew moves no code. Each run took 10 to 11 minutes on one thread.
+
 ![sequencer layout](plots/seq_layout.png)
 
 *The routed sequencer, 107.6 µm square (drawn by `make flow-plot` from the flow's GDS).*
@@ -219,6 +235,5 @@ CPU on this machine, shared with other runs (detailed routing 88 s, its pin acce
 ## Not yet
 
 The model (SNDR, agreement with the transistors), the core's
-extraction in the converter, the planted circuit fault that moves a model figure and a conv run with the
-sequencer's worst allowed output skew are not built; signoff/pending lists them with every row that is not met.
+extraction in the converter, and the planted circuit fault that moves a model figure are not built; signoff/pending lists them with every row that is not met.
 Noise figures will be estimates from .noise (ngspice's devices are silent in a transient).
