@@ -1,6 +1,6 @@
-# The core's layout, included by the top Makefile (run from the project's root).
-#   make layout   runs layout/core.tcl in Magic, which draws core from nothing and writes
-#                 build/layout/core.gds with the .mag views beside it (log: build/layout.log)
+# ----------------------------------------------------------------------------
+# layout.mk  the core's layout, from layout/core.tcl
+# ----------------------------------------------------------------------------
 
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

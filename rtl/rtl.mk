@@ -1,10 +1,8 @@
-# The sequencer's rules, included by the top Makefile (run from the project's root).
-#   make cosim   builds build/cosim/okera_cosim.vvp, the sequencer as ngspice's d_cosim loads it,
-#                and build/cosim/okera_cosim2.vvp, two sequencers for benches with two converters
-#                (.model ... d_cosim simulation="ivlng" sim_args=["build/cosim/okera_cosim.vvp"])
-#   make seq     builds and runs the self-checking bench around the model with ideal parameters and the
-#                reset test; its last two lines are "failures = N" and "unknown_outputs = N".
-#                A bench that does not reach its end exits non-zero and prints neither.
+# ----------------------------------------------------------------------------
+# rtl.mk  sequencer builds for d_cosim, and the seq bench
+# ----------------------------------------------------------------------------
+# seq ends with "failures = N" and "unknown_outputs = N"; a bench that does not reach its end
+# exits non-zero and prints neither.
 
 IVERILOG  ?= iverilog
 VVP       ?= vvp

@@ -1,11 +1,9 @@
-* model comparator: offsets of comparator hi, lo and the sign comparator, by threshold search
-*
-* comparator_tb's devices, reference ladder, strobe and input fixture, with its offset search
-* alone: a binary search of the input at the first strobe (0.2 us), each step a 0.3 us
-* transient read 90 ns after it; 16 steps over +-300 mV about +-Vref/4 for hi and lo (9 uV),
-* so that an offset past the redundancy's reach is still measured, and 16 over +-80 mV about 0
-* for the sign comparator (2.4 uV). Prints offset_hi_mv, offset_lo_mv and offset_mid_mv, each
-* the input at the decision's edge less its ideal threshold, referred to Y.
+OKERA model comparator: offsets by threshold search
+* ----------------------------------------------------------------------------
+* comparator.sp  comparator offsets for the model
+* ----------------------------------------------------------------------------
+* 16 binary-search steps over +-300 mV about +-Vref/4, so that an offset past the redundancy's
+* reach is still measured.
 
 * ---------------------------------------------------------------- supplies
 Vdd vdda 0 {vdd}

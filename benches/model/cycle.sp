@@ -1,13 +1,11 @@
-* model cycle: one word's residue transfer with set decisions, and one phase's settling
-*
-* xfer's converter and stimulus, ch0 alone. ch0 converts +0.0917 V with its decisions set by
-* the bench, so that V and d are chosen apart and every residue stays within +-0.47 V:
-*   d = +1 -1  0 -1  0 -1 +1  0 +1, then the sign (+1); Y10 = +0.44 V
-* Each decision is set 2 us before its strobe (R_3k = 26.5 + 3k us). The clock is held low
-* from F_29 (56.0 us) for 5 us, so cycle 10's P1 runs 5 us: Y at 56.495 us, where R_30 would
-* open it, against Y at 60.99 us is the settling error of a 0.44 V step from the gap state.
-* meas/strobe_post.tcl --forced reads strobes.txt and cycle_wave.txt for the per-decision
-* reference error (ref_err_mv); the deck prints settle_frac and settle_err_mv.
+OKERA model cycle: one word's residue transfer and one phase's settling
+* ----------------------------------------------------------------------------
+* cycle.sp  residue transfer and settling for the model
+* ----------------------------------------------------------------------------
+* The clock is held low from F_29 for 5 us, so that cycle 10's P1 shows the settling error of a
+* 0.44 V step from the gap state.
+*   ch0 +0.0917 V   d = +1 -1  0 -1  0 -1 +1  0 +1, then the sign
+
 .include ../../spice/mux2.spice
 .include ../../spice/okera.spice
 

@@ -1,11 +1,11 @@
-* model levels: short transistor conversion of mid-scale and the four levels
-*
-* conv's stimulus and converter for its first three frames; the run ends after ch0's word of
-* the third, five words in all, which the model converts too:
+OKERA model levels: short transistor conversion of the levels
+* ----------------------------------------------------------------------------
+* levels.sp  transistor codes of the levels for the model
+* ----------------------------------------------------------------------------
 *   frame   1     2     3
 *   ch0    mid   38 %  88 %
 *   ch1    12 %  63 %
-* A 20 ns record of the codes goes to levels_wave.txt (okera::record_codes reads it).
+
 .include ../../spice/mux2.spice
 .include ../../spice/okera.spice
 

@@ -1,18 +1,11 @@
-* model noise: the noise that each sampling freezes, from .noise in that phase's configuration
-*
-* The OTA and bias (ota_ac's fixture), the capacitor array and the loop's own switch pairs,
-* held in each configuration by static enables. The noise across the capacitor that a switch
-* leaves holding its charge, integrated from 100 Hz to 10 GHz, is the variance that the
-* sampling freezes: an estimate, since ngspice has no periodic noise analysis. Prints, in
-* uV rms differential:
-*   noise_in_uv  C1 on the input in S (mux and ac closed)
-*   noise_x_uv   X in S, frozen when X-Y opens
-*   noise_p1_uv  C3 across e-f in P1, when fc opens
-*   noise_p2_uv  C2 across d-c in P2 (ref(0)), when cx opens
-*   noise_p3_uv  C1 across b-a in P3, when ac opens
-* Bench fixtures, used only to measure: the CMFB amplifier of ota_ac; a huge L from every
-* plate and X to vcm, which sets the operating point of the floating islands and is open
-* above 1 Hz; the noiseless probes that take each capacitor's differential voltage.
+OKERA model noise: noise frozen by each sampling, from .noise
+* ----------------------------------------------------------------------------
+* noise.sp  sampled noise of each phase for the model
+* ----------------------------------------------------------------------------
+* ngspice has no periodic noise analysis, so the noise across the capacitor that a switch leaves
+* holding its charge, integrated from 100 Hz to 10 GHz, is an estimate of what the sampling freezes.
+* Bench fixtures, used only to measure: the CMFB amplifier of ota_ac, a huge L from every plate
+* and X to vcm that sets the floating islands' operating point, and noiseless probes.
 
 * ---------------------------------------------------------------- supplies and bias
 Vdd vdda 0 {vdd}

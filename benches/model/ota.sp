@@ -1,7 +1,7 @@
-* model ota: the OTA's open-loop DC gain at each level of the residue swing
-* ota_ac's fixture and loads; prints gain_K_db at the output levels -0.5, -0.25, 0, +0.25 and
-* +0.5 V differential (K = 0 .. 4) for the model's gain table, and gain_db, the lowest.
-
+OKERA model ota: the OTA's gain at each level of the residue swing
+* ----------------------------------------------------------------------------
+* ota.sp  OTA gain table for the model
+* ----------------------------------------------------------------------------
 
 * supplies and the 0.9 V common-mode reference
 Vdd vdda 0 {vdd}

@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the model's datasheet plots (doc/plots/model_*.png) from a run of model/model_run.tcl.
-
-    python3 doc/plots/model_plots.py SNDR_DIR INL_DNL_TABLE
-
-SNDR_DIR holds wave_codes.txt and mains.tones of a `model_run.tcl sndr` run (ch1 is the mains
-wave); INL_DNL_TABLE is the "code inl dnl" table of a `model_run.tcl ramp` run. `make model-plots`
-runs both at tt with the model bench's parameters; the PNGs here are its output."""
+# ----------------------------------------------------------------------------
+# model_plots.py  the model's spectrum and INL/DNL plots
+# ----------------------------------------------------------------------------
+# python3 doc/plots/model_plots.py SNDR_DIR INL_DNL_TABLE   (make model-plots)
 import sys
 from pathlib import Path
 

@@ -1,13 +1,6 @@
-// Reset test of okera_seq: no output may be unknown (x or z) after rst_n is first asserted.
-//
-// The sequencer powers up with every flop unknown and its inputs unknown: rst_n, start and the
-// comparator outputs are x until rst_n falls between two clock edges. From that instant on, all
-// 35 outputs (sw[20:0], cmp_clk, code[9:0], code_ch, code_valid, busy) are checked on every
-// change and four times a clock, through the reset, its release, two frames converting
-// around the model with ideal parameters, a reset in the middle of a word and a frame after it. The
-// comparator inputs are x whenever busy is low, and start is x while rst_n is low: inputs the
-// sequencer must not let through. unknown_outputs = the number of output bits seen unknown
-// at least once; each is reported by name at its first sighting.
+// ----------------------------------------------------------------------------
+// okera_seq_reset_tb.sv  reset test: no unknown output
+// ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 `default_nettype none
 

@@ -1,31 +1,6 @@
-// Self-checking bench of okera_seq around the model with ideal parameters (model/okera_model.sv).
-//
-// It checks, and reports each miss by name:
-//   codes     every conversion against floor(Vin/LSB) + 512, clamped to 0..1023: mid-scale
-//             (+0.5 LSB, code 512), the four levels f = 0.12, 0.38, 0.63, 0.88
-//             (Vin = (f - 0.5) * 1 V), a ramp in 0.05 LSB steps over +-2 LSB around each
-//             level, and inputs over range; both channels with different inputs, ch1 sampled
-//             32 clocks after ch0; code_ch of each code
-//   waveform  every output after every clock edge against a reference written from the phase
-//             table and the edge rules (break at R, make at F, the bottom-plate exceptions),
-//             IDLE after reset and between frames, the start latency at several phases of
-//             start against clk, starts while busy ignored
-//   edges     every output changes only at its own edge: enables make at F and break at R
-//             (ey, dy and ac may break at F; cm1 and cm2 break at F too; the gap short yy
-//             makes at R, its closing delayed in transistors, and breaks at F, on from R to
-//             F of every conversion clock n = 2..30 and never with xy; the X equaliser xx
-//             likewise, in clocks n = 3k+1 and 3k+2 from 4 to 29, never with xy, ax, cx or
-//             fx), cmp_clk rises at R
-//             and falls at F, busy at R, code, code_ch and code_valid at F; rst_n's
-//             assertion is the one exception
-//   conflicts no pair of the conflict list is ever on together, and a switch makes at least
-//             half a clock after its partner broke; the list is derived here from what each
-//             switch joins and compared with the table beside the decoder
-//   reset     rst_n low mid-word puts every output into IDLE at once
-// The reset test for unknown outputs (okera_seq_reset_tb.sv) runs beside it, with its own
-// DUT and clock. At the end this prints exactly two lines, failures = N and
-// unknown_outputs = N. A run that does not reach its end stops with $fatal (exit 1) and prints
-// neither.
+// ----------------------------------------------------------------------------
+// okera_seq_tb.sv  self-checking bench of the sequencer
+// ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 `default_nettype none
 

@@ -61,8 +61,9 @@ Runs outside CI are make targets, and their results are recorded in the datashee
 | `make blocks` | each block's bench at the three corners |
 | `make crossings` | each block's bench at the five crossings of the ranges |
 | `make layout` | the core's GDS from layout/core.tcl |
-
-TBD_README_TARGETS
+| `make flow` | the sequencer through ORFS on sky130hd, with its slow and fast reports (also a CI bench) |
+| `make skew_conv` | conv at tt and ss_cold with the routed sequencer's worst enable skew |
+| `make model-records` | the model's parameters at three corners, then INL and DNL, SNDR against the OTA's gain, noise and capacitor size, and offset (doc/model.md) |
 
 ## Files
 
