@@ -11,12 +11,20 @@
 FLOW_RESULTS := build/flow/results/sky130hd/okera_seq/base
 SKEW_CORNERS := tt,ss_cold
 
-.PHONY: flow flow-plot skew_conv
+.PHONY: flow flow-figures flow-plot skew_conv
 flow:
 	@tclsh flow/flow.tcl
 
-build/flow/figures.txt:
-	$(MAKE) -s flow
+FLOW_INPUTS := rtl/okera_seq.sv flow/config.mk flow/okera_seq.sdc flow/flow.tcl meas/flow_meas.tcl
+build/flow/figures.txt: $(FLOW_INPUTS)
+	@tclsh flow/flow.tcl
+
+# The sign-off bench. A row without corners asks for it at each corner at once: the lock lets
+# the first run make the flow and the others print the figures of that same run.
+flow-figures:
+	@mkdir -p build
+	@flock build/flow.lock $(MAKE) -s build/flow/figures.txt >/dev/null
+	@cat build/flow/figures.txt
 
 flow-plot: build/flow/figures.txt
 	$(PYTHON_EXE) doc/plots/core_layout.py $(FLOW_RESULTS)/6_final.gds doc/plots/seq_layout.png
