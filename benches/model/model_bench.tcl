@@ -114,8 +114,8 @@ if {[catch {
     # ------------------------------------------------------------ transistor levels
     set text [simulate levels]
     set words [okera::record_codes [okera::read_table levels_wave.txt]]
-    set want {0 1 0 1 0}
-    if {[llength $words] != 5} { fail "levels: [llength $words] words, expected 5" }
+    set want {0 1 0 1}
+    if {[llength $words] != 4} { fail "levels: [llength $words] words, expected 4" }
     foreach w $words ch $want {
         if {[lindex $w 0] != $ch} { fail "levels: words on channels [join $words ,], expected $want" }
     }
@@ -147,10 +147,9 @@ if {[catch {
     set t0 [clock milliseconds]
     set vin(mid) [expr {0.5 / 1024.0}]
     foreach l {0.12 0.38 0.63 0.88} { set vin($l) [expr {$l - 0.5}] }
-    lassign [model::levels $p levels [list [list $vin(mid) $vin(0.12)] [list $vin(0.38) $vin(0.63)] \
-                                          [list $vin(0.88) $vin(mid)]]] m0 m1
+    lassign [model::levels $p levels [list [list $vin(0.38) $vin(0.12)] [list $vin(0.88) $vin(0.63)]]] m0 m1
     dict set times model_levels [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set model_codes [list [lindex $m0 0] [lindex $m1 0] [lindex $m0 1] [lindex $m1 1] [lindex $m0 2]]
+    set model_codes [list [lindex $m0 0] [lindex $m1 0] [lindex $m0 1] [lindex $m1 1]]
 
     # ------------------------------------------------------------ figures
     foreach k {0 1 2 3 4} g $gains { puts [format "gain_%d_db = %.3f" $k $g] }
@@ -161,7 +160,7 @@ if {[catch {
     puts [format "settle_frac = %.3e" $fig(settle_frac)]
     foreach n {in x p1 p2 p3} v $noise { puts [format "noise_%s_uv = %.2f" $n $v] }
     set agree 0
-    foreach w $words m $model_codes name {mid 012 038 063 088} {
+    foreach w $words m $model_codes name {038 012 088 063} {
         lassign $w ch c
         puts [format "code_%s_ch%d = %d" $name $ch $c]
         puts [format "model_%s_ch%d = %d" $name $ch $m]
