@@ -35,7 +35,7 @@ core.sch  OTA, CMFB and capacitor array
 Every capacitor plate is a port: the switches between the plates and X, Y,
 vcm and the references are outside core. X = xp/xn (OTA inputs),
 Y = yp/yn (OTA outputs).} -700 -620 0 0 0.3 0.3 {}
-C {ota.sym} 0 0 0 0 {name=x1 m=1}
+C {ota.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -80 -60 0 0 {name=l1 lab=xp}
 C {lab_pin.sym} -80 -40 0 0 {name=l2 lab=xn}
 C {lab_pin.sym} -80 -20 0 0 {name=l3 lab=vcmfb}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 80 -60 0 1 {name=l8 lab=yp}
 C {lab_pin.sym} 80 -40 0 1 {name=l9 lab=yn}
 C {lab_pin.sym} -20 -100 0 0 {name=l10 lab=vdda}
 C {lab_pin.sym} -20 100 0 0 {name=l11 lab=vss}
-C {cmfb.sym} 0 300 0 0 {name=x2 m=1}
+C {cmfb.sym} 0 300 0 0 {name=x2}
 C {lab_pin.sym} -70 270 0 0 {name=l12 lab=yp}
 C {lab_pin.sym} -70 290 0 0 {name=l13 lab=yn}
 C {lab_pin.sym} -70 310 0 0 {name=l14 lab=vcm}
@@ -57,7 +57,7 @@ C {lab_pin.sym} -10 230 0 0 {name=l17 lab=cm1}
 C {lab_pin.sym} 10 230 0 1 {name=l18 lab=cm2}
 C {lab_pin.sym} -10 370 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 10 370 0 1 {name=l20 lab=vss}
-C {caparray.sym} 500 100 0 0 {name=x3 m=1}
+C {caparray.sym} 500 100 0 0 {name=x3}
 C {lab_pin.sym} 430 50 0 0 {name=l21 lab=ap}
 C {lab_pin.sym} 430 70 0 0 {name=l22 lab=bp}
 C {lab_pin.sym} 430 90 0 0 {name=l23 lab=cp}

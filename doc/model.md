@@ -48,10 +48,10 @@ its figures. The decks are derived from the existing benches:
 | comparator.sp | comparator_tb, its offset search | offsets of comparator hi and lo (16 steps over ±300 mV, 9 µV) and of the sign comparator |
 | noise.sp | ota_ac's fixture, the loop's switch pairs and caparray | .noise across the held capacitor in S, P1, P2 and P3, 100 Hz to 10 GHz |
 | cycle.sp | xfer and settle | one word of ch0 with decisions set by the bench (e_ref, e_gain, e_ofs by meas/strobe_post.tcl); cycle 10's P1 held 5 µs for the settling of a 0.38 V step |
-| levels.sp | conv | mid-scale and the four levels on the transistors, five words over three frames |
+| levels.sp | conv | the four levels on the transistors, four words over two frames |
 
 The model then converts a −1 dBFS 60 Hz sine on ch0 and the mains wave on ch1 in one run
-(16 cycles, 2048 samples a channel, noise on), and the five words of the levels (noise off).
+(16 cycles, 2048 samples a channel, noise on), and the four words of the levels (noise off).
 sndr_db is the lower SNDR of the two waves; agree_lsb is the largest difference between a
 model code and the transistor code of the same word, offset included.
 
