@@ -29,7 +29,33 @@ doc/datasheet.md.
 
 ## Results
 
-TBD_README_RESULTS
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (RUNNAME), which
+ended in SIGNOFF PASS for signoff/okera.toml and signoff/okera_core.toml. The converter benches
+simulate the **extracted** core with every other cell as schematic transistors. The model rows
+come from the real-number **model** with its parameters from that run's transistor benches.
+The datasheet (doc/datasheet.md) gives every figure with its bench.
+
+| row | requirement | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conv_err_tt | worst code error ≤ 1 LSB at tt (extracted) | **1 LSB** | – | – |
+| conv_err | worst code error ≤ 2 LSB (extracted) | 1 LSB | 1 LSB | 1 LSB |
+| mismatch_err | ≤ 2 LSB in 8 fixed-seed mismatch samples (extracted) | 1 LSB | – | – |
+| skew_move | a 1 % capacitor skew moves no code by > 1 LSB (extracted) | 0 LSB | 0 LSB | 1 LSB |
+| settle | residue within 0.25 LSB in ≤ 400 ns (extracted) | 170 ns | 212 ns | 160 ns |
+| ota_gain | OTA DC gain ≥ 66 dB (schematic) | 79.0 dB | 79.1 dB | 77.4 dB |
+| ota_pm | closed-loop phase margin ≥ 60° (schematic) | 85.6° | 90.0° | 83.0° |
+| startup | output CM within 10 mV of vcm ≤ 50 µs (extracted) | 8.0 µs | 8.0 µs | 4.1 µs |
+| power | analog power ≤ 1.2 mW at tt (extracted) | 0.342 mW | – | – |
+| sndr | SNDR ≥ 56 dB on a sine and a mains wave (model, noise an estimate) | 56.9 dB | 57.2 dB | 56.2 dB |
+| sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed |
+| model_agree | model within 1 LSB of the transistors (model, extracted) | 1 LSB | 1 LSB | 0 LSB |
+| seq_fail, seq_unknown | sequencer bench and reset test (Icarus) | 0, 0 | | |
+| flow_* | sequencer routed with no violation, slack ≥ 0 with a 5 % derate (OpenROAD) | 0 violations, 0.320 ns slow, 0.164 ns fast | | |
+| core | DRC, LVS, OTA gain in the drawn core ≥ 66 dB (extracted) | clean, matched, 67.7 dB | 67.3 dB | 67.7 dB |
+
+The run took WALL s on six cores (CPU s of CPU time). `conv` simulates 364 µs of the converter
+and took 659 s at tt on one thread with five other simulations on the machine, 0.55 µs
+simulated a second with the core extracted.
 
 ## Use
 

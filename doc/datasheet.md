@@ -119,15 +119,126 @@ times, in reset too, so the output common mode settles while the converter is he
 
 ## 5. Characteristics
 
-TBD_RESULTS
+The figures in this section come from one `.ci/run` on a clean clone with an empty HOME
+(RUNNAME), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
+SIGNOFF PASS for both. Every converter bench simulates the **extracted** core with the other
+cells as schematic transistors. The sequencer runs in Icarus through d_cosim. The model rows
+come from the **model** with its parameters from that run's transistor benches at each corner.
+The corners are tt (1.8 V, 27 °C), ss_cold (ss, 1.7 V, −40 °C, resistors and capacitors high)
+and ff_hot (ff, 1.9 V, 85 °C, low).
+
+### 5.1 Main figures
+
+The specification's rows are listed below with the bench that judges each.
+
+| row | requirement | tt | ss_cold | ff_hot | bench, source |
+|---|---|---|---|---|---|
+| conv_err_tt | worst code error ≤ 1 LSB at tt | **1 LSB** | – | – | conv, extracted |
+| conv_err | worst code error ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | conv, extracted |
+| mismatch_err | ≤ 2 LSB in 8 fixed-seed mismatch samples | 1 LSB in each | – | – | conv, extracted |
+| power | analog power ≤ 1.2 mW at tt | 0.342 mW | (0.321) | (0.375) | conv, extracted |
+| offset | mid-scale offset, untrimmed (reported) | 0 LSB | 0 LSB | 0 LSB | conv, extracted |
+| skew_move | a 1 % capacitor skew moves no code by > 1 LSB | 0 LSB | 0 LSB | 1 LSB | skew, extracted |
+| settle | residue within 0.25 LSB in ≤ 400 ns, worst of P1–P3 | 170 ns | 212 ns | 160 ns | settle, extracted |
+| ota_gain | OTA DC gain ≥ 66 dB, lowest over ±0.5 V | 79.0 dB | 79.1 dB | 77.4 dB | ota_ac, schematic |
+| ota_pm | closed-loop margin ≥ 60°, lowest of IDLE/S, P1–P3, CMFB | 85.6° | 90.0° | 83.0° | ota_loop, schematic |
+| startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 8.0 µs | 8.0 µs | 4.1 µs | startup, extracted |
+| sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave | 56.9 dB | 57.2 dB | 56.2 dB | model (noise an estimate) |
+| sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed | model |
+| model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 0 LSB | model and conv-like run, extracted |
+| seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq, Icarus |
+| flow_violations | routed with no violation | 0 | | | flow, OpenROAD |
+| flow_slack_slow, flow_slack_fast | slack ≥ 0 with a 5 % derate | 0.320 ns (ss_n40C_1v60) | | 0.164 ns (ff_n40C_1v95) | flow, OpenROAD |
+| seq_area | sequencer area (reported) | 11 581 µm² (die), 5 074 µm² (cells) | | | flow, OpenROAD |
+
+The codes of the ten words of conv at tt are 512 (mid), 123 (12 %), 389 (38 %), 645 (63 %) and
+900 (88 %) on both channels, against ideal values of 122.4, 389.1, 645.1 and 900.6, so the
+12 % and 88 % levels read +1 and −1 LSB.
+
+### 5.2 The project's own rows
+
+These rows hold every decision to be the circuit's and the CMFB's static error to its budget.
+
+| row | requirement | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| conv_unresolved, conv_wrong_decisions | no unresolved evaluation, no decision against Y by > 20 mV | 0, 0 | 0, 0 | 0, 0 |
+| mismatch_unresolved, mismatch_wrong_decisions | the same in each mismatch sample | 0, 0 | – | – |
+| skew_unresolved, skew_wrong_decisions | the same in both skew converters | 0, 0 | 0, 0 | 0, 0 |
+| startup_cm_static | output CM − vcm within ±5 mV once settled | −0.55 mV | +1.85 mV | −3.01 mV |
+
+### 5.3 Design figures of the same run
+
+The figures below are printed by the same benches and judged by no row.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| largest cycle error, Y(k+1) − (2Y(k) − d·Vref) (mV) | 0.39 | 0.18 | 0.34 | conv |
+| fitted reference error per decision (mV) | +0.05 | +0.29 | +0.09 | conv |
+| fitted gain error per cycle (%) | −0.080 | −0.098 | −0.055 | conv |
+| differential Y at the end of an open-loop gap (mV) | 2.4 | 7.7 | 1.4 | conv |
+| break order fc → by, cx → ax, ax → ref(d), ac → fx (ns) | 3.6, 3.7, 11.9, 3.6 | 4.3, 4.8, 15.3, 4.4 | 2.9, 2.9, 9.1, 2.7 | conv |
+| settling of P1, P3, P2 (ns) | 170, 99, 81 | 212, 118, 96 | 160, 88, 68 | settle |
+| vcmfb − vbn (mV) | −0.71 | +1.71 | −3.45 | startup |
+| OTA unity-gain frequency (MHz), open-loop margin (°) | 30.1, 75.9 | 30.5, 76.4 | 30.9, 75.0 | ota_ac |
+| CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
+
+The run took WALL s of wall time and CPU s of CPU time on six cores of this machine.
+`conv` simulates 364 µs of the converter; at tt it took 659 s on one thread with five other
+simulations on the machine, 0.55 µs simulated a second (core extracted).
 
 ## 6. Curves
 
-TBD_CURVES
+The main curves are shown below, each with the run that made it.
+
+![Residue of one conversion](plots/residue.png)
+
+*Residue Y over the 88 % word at tt, red dots at each strobe, dashed lines at ±Vref/4 (conv
+bench of the CI run of section 5, core extracted). Between phases the gap short holds Y near
+zero. Drawn by doc/plots/make_plots.py.*
+
+![Settling](plots/settle.png)
+
+*Settling of P1, P2 and P3 from the real gap state, each phase held 5 µs for its final value
+(settle bench at tt of the same run, core extracted). The dashed line is 0.25 LSB, the dotted
+one 400 ns. Drawn by doc/plots/make_plots.py.*
+
+![Model spectrum on the mains wave](plots/model_spectrum.png)
+
+*Spectrum of the model's codes on the mains wave at tt, 2048 samples, coherent, no window, noise
+on (model, parameters from the model bench at tt; `make model-plots`). The noise is an estimate
+from .noise.*
+
+![INL and DNL](plots/model_inl_dnl.png)
+
+*INL and DNL of every code from a slow ramp at tt, noise off (model; `make model-plots`).*
+
+The core's layout is shown in section 8 and the routed sequencer in section 7.
 
 ## 7. Blocks
 
-TBD_BLOCKS
+The blocks and the reasons for their sizes are given in the schematics (cells/) and the SPICE
+cells (spice/). Their main choices and figures are listed below. The figures come from the
+block benches of `make blocks` (tests/crossings/crossings.toml at the three corners, core
+extracted where it is used, other cells schematic) and from the CI run of section 5 where the
+bench is a sign-off bench.
+
+| block | choice | figures at tt / ss_cold / ff_hot |
+|---|---|---|
+| ota | folded cascode with a low-Vt NMOS input pair at 15 µA a side, each device cascoded; PMOS sources of 30 µA (12/3 µm fingers), PMOS and NMOS cascodes, NMOS sinks (3.25/2 µm fingers) under vcmfb; 60 µA in all | gain 79.0 / 79.1 / 77.4 dB, unity gain 30 MHz (ota_ac); inside the drawn core 67.7 / 67.3 / 67.7 dB with the CMFB clocked (core_gain) |
+| cmfb | switched capacitor: CC one 6.2 µm MIM unit (80.6 fF) a side, CS four units (322 fF), refreshed once every four clocks; a half-size dummy on vcmfb and bottom-plate switches 0.5 ns late | output CM − vcm −0.55 / +1.85 / −3.01 mV, settled 8.0 / 8.0 / 4.1 µs after the ramp (startup); loop margin 85.6 / 91.7 / 83.6° (ota_loop) |
+| caparray | C1, C2 and C3 of each side, four 12.35 µm cap_mim_m3_1 units each (1.25 pF), bottom plates on a, c and f | see section 8 |
+| comparator | differential-difference preamplifier, StrongARM latch, NAND hold latch preset at each strobe; strobe delay inside the cell | BLK_CMP |
+| cmpref | eight 50.7 kΩ high-sheet poly segments, taps at 3/8, 1/2 and 5/8 of the reference | BLK_TAP |
+| tgate, tgpair | low-Vt NMOS 1/0.15 µm and PMOS 2/0.35 µm per unit with its driver; tgpair puts both sides of a pair on one driver; 6 units on X and Y, 4 on the references, 2 elsewhere, 1 for xx | BLK_RON |
+| dly | two long-channel inverters and two short ones, delaying both edges; l = 2, 3 and 5 µm | BLK_DLY |
+| mkdly | delays the rising edge only, for cx, yy and xx | BLK_MK |
+| bias | wide-swing cascode mirror from the 10 µA bench current | BLK_BIAS |
+| mux2 | two tgate units a switch, itself plate b's sampling switch | 1.6 kΩ at tt, 4.9 kΩ at ss_cold |
+| okera_seq | counters, decoder with non-overlapping enables, correction; sky130hd | 0 violations, slack 0.320 ns slow and 0.164 ns fast, 107.6 µm square (flow) |
+
+![sequencer layout](plots/seq_layout.png)
+
+*The routed sequencer, 107.6 µm square, drawn by `make flow-plot` from the flow's GDS.*
 
 ## 8. Core layout
 
@@ -231,4 +342,84 @@ of margin.
 
 ## 10. Verification
 
-TBD_VERIFICATION
+### 10.1 Step control
+
+A latch's decision in a long transient must be the circuit's and not the integrator's. The
+converter decks (conv, skew, settle, xfer, ramp) run trapezoidal integration at ngspice's
+default reltol, KLU, a 200 ns maximum step and trtol 2, which ngspice's XSPICE option xtrtol
+sets when event-driven devices are present. `make reference` runs conv with gear integration,
+reltol 1e-4, xtrtol 1 and a 5 ns maximum step beside conv as CI runs it, at the three corners,
+and compares them word by word and strobe by strobe (extracted core). The results are given
+below.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| codes that differ (of 10 words) | 0 | 0 | 0 |
+| decisions that differ (of 100 strobes) | 0 | 0 | 0 |
+| largest residue difference at a strobe (mV) | 5.95 | 1.22 | 8.83 |
+| the same referred to the input, Y_k / 2^(k−1) (LSB) | 0.014 | 0.013 | 0.018 |
+| largest difference of a cycle error (mV) | 0.066 | 0.030 | 0.047 |
+| wall time, reference / CI step, other runs on the machine (min) | 50 / 8.8 | 38 / 9.2 | 43 / 12 |
+
+The residue differences at a strobe are largest in the late cycles, where a millivolt weighs
+1/256 LSB or less. comparator_tb repeats its 18 strobes of three comparators (inputs 1 to 50 mV
+from each threshold) at trtol 1 and 2 with the converter's 200 ns step, against a 10 ps
+reference. At the three corners and four of the five crossings every decision agrees. At
+ff_rchigh (ff devices, high resistors and capacitors, 85 °C, 1.9 V) trtol 2 gives one decision
+of the sign comparator at +1 mV the wrong way (the reference and trtol 1 agree), a listed miss.
+A sign decision of cycle 10 within 1 mV of zero moves the code only for an input within
+0.002 LSB of a code edge.
+
+### 10.2 Crossings
+
+Each block's shortest bench ran once at the crossings of the specification's ranges
+(`make crossings`, core extracted, the other cells schematic). The startup figures come from
+`signoff sim tests/crossings/crossings.toml startup` on the final core layout. Every block works
+at every crossing, and the rows of the specification hold there, as the table below shows.
+
+| figure | ss_hot | ff_cold | ff_hot_lv | ff_rchigh | ss_rclow |
+|---|---|---|---|---|---|
+| process, supply, temperature, passives | ss, 1.7 V, 85 °C, high | ff, 1.9 V, −40 °C, low | ff, 1.7 V, 85 °C, low | ff, 1.9 V, 85 °C, high | ss, 1.7 V, −40 °C, low |
+| ota_ac gain (dB, ≥ 66) | 75.7 | 80.3 | 74.9 | 79.0 | 78.3 |
+| ota_loop margin (deg, ≥ 60) | 89.0 | 81.8 | 84.7 | 85.1 | 86.3 |
+| settle (ns, ≤ 400) | 228 | 126 | 169 | 191 | 174 |
+| startup settling (µs, ≤ 50) | 8.0 | 8.0 | 8.0 | 4.0 | 8.1 |
+| startup output CM − vcm (mV, within ±5) | +1.5 | −2.4 | −3.4 | −2.0 | +1.2 |
+| comparator_tb wrong / unresolved / preset failures | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| comparator strobe delay, window (ns) | 5.9, 18.4 | 2.6, 8.8 | 4.4, 13.9 | 3.6, 11.2 | 4.6, 15.3 |
+| comparator_tb decisions differing at trtol 2 | 0 | 0 | 0 | **1** | 0 |
+| bias_tb lowest saturation margin (mV) | 85 | 77 | 90 | 91 | 70 |
+| tgate Ron, 6 / 4 / 2 units (kΩ) | 0.96 / 1.45 / 2.96 | 0.43 / 0.65 / 1.29 | 0.53 / 0.80 / 1.59 | 0.52 / 0.77 / 1.54 | 1.64 / 2.47 / 4.87 |
+| dly break, l = 2 / 3 µm (ns) | 5.2 / 10.2 | 2.5 / 5.3 | 3.8 / 7.8 | 3.0 / 6.2 | 4.4 / 9.3 |
+| dly l = 5 µm make (ns), after l = 3 µm break | 15.3 > 10.2 | 7.0 > 5.3 | 11.8 > 7.8 | 9.7 > 6.2 | 12.0 > 9.3 |
+| mkdly (ns) | 30.8 | 15.1 | 23.9 | 19.3 | 25.9 |
+| xfer cycle_err (mV), ref_err (mV), gain_err (%) | 0.34, +0.24, −0.134 | 0.21, +0.21, −0.077 | 0.61, +0.13, −0.154 | 0.37, +0.05, −0.075 | 0.28, +0.42, −0.135 |
+
+### 10.3 Ramp
+
+`make ramp` converts 64 levels at code centres from −500.5 to +500.5 LSB at tt (core
+extracted, 2.2 ms of converter time, 56 min on one thread). 62 codes equal ⌊Vin/LSB⌋ + 512.
+The two highest levels, +484.5 and +500.5 LSB (codes 996 and 1012), read one code low, which is
+the transfer's gain error at the top of the range; both are listed misses.
+
+### 10.4 Enable skew of the routed sequencer
+
+The routed sequencer's largest difference in clock-to-output delay between a
+constant-potential enable and a partner on its capacitor is 0.611 ns at ss_n40C_1v60 (ac
+against bm1, rising), from `make flow`. `make skew_conv` adds it to ac, cx and fc in conv, so
+that each partner opens earlier against its constant-potential switch, and converts at tt and
+ss_cold (core extracted). Both give err_lsb 1 with no unresolved or wrong decision, and the
+codes at tt equal those without the skew. The shortest break order, fc to dc, falls from
+3.52 ns to 2.87 ns at tt and is 3.71 ns at ss_cold.
+
+### 10.5 Planted faults
+
+Each planted fault is a patch in tests/faults/ that sign-off applies to a copy. Every one must
+make the row it names fail, as listed below.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| ota_cascode_bias | the OTA's PMOS cascodes biased from the sources' line | ota_gain (about 61 dB) |
+| cmpref_taps_swapped | cmpref's 3/8 and 5/8 taps exchanged, so each comparator sits past the redundancy's reach | sndr (22 dB at tt) |
+| seq_ey_early | ey opens with fc at the end of P1, half a clock early | seq_fail (3193 failures) |
+| stub_over_vss_line | the vss line nearest each row drawn across the top plates' stubs | LVS of okera_core |
