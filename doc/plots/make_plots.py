@@ -46,7 +46,8 @@ fig.savefig(out / "residue.png")
 s = table(run / "settle/tt/settle_wave.txt")
 t, y = s["time"], s["yd"]
 fig, ax = plt.subplots(figsize=(7, 3.2), dpi=110)
-for name, t0, t1 in (("P1", 45.0e-6, 49.99e-6), ("P2", 50.5e-6, 55.49e-6), ("P3", 56.0e-6, 60.99e-6)):
+# the windows of the settle bench (signoff/okera.toml): P1 and P3 of ch0, P2 of ch1
+for name, t0, t1 in (("P1", 27.0e-6, 31.99e-6), ("P2", 69.0e-6, 73.99e-6), ("P3", 33.5e-6, 38.49e-6)):
     m = (t >= t0) & (t <= t0 + 0.6e-6)
     final = np.interp(t1, t, y)
     err = np.abs(y[m] - final) / (1.0 / 1024)

@@ -401,9 +401,23 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   CPU-minutes, beyond 100 minutes on 2 cores.
 - Cause: the converter decks ran at the simulator's trtol 1 with an inverter driver in every
   switch, so each decision edge cut the step many times over.
-- Fix: xtrtol 2, chosen against the reference run (`make reference`: same codes, decisions and
-  cycle errors as gear with reltol 1e-4 and a 5 ns step), and one driver for each switch pair
-  (tgpair), which halved conv at tt (473 s with other runs on the machine).
+- Fix: xtrtol 2, chosen against the reference run (`make reference`: the same codes and
+  decisions as gear with reltol 1e-4 and a 5 ns step, residues within 0.02 LSB referred to the
+  input), and one driver for each switch pair (tgpair).
+
+## CI: 212 CPU-minutes with the model and the flow (model, flow)
+- Failed: with the model bench, its planted fault and the flow added, one `.ci/run` took
+  2956 s on six cores and 12 706 s of CPU. conv alone was 119 CPU-minutes (11 runs), skew 35,
+  the model bench 24 and its fault 21.
+- Cause: the flow bench ran once for each corner that the stretch row seq_area asks for, the
+  three runs in one folder at once (one of them failed on the others' files), and the model
+  bench converted five words on the transistors where its comparison needs four.
+- Fix: the flow bench takes a lock, so that the first run makes the flow and the others print
+  its figures, and the model bench's transistor run converts the four levels in two frames
+  (195 s for 275 s at tt). The converter decks' own cost stays: a word takes about 6700
+  time steps and 43 000 iterations, two thirds of it in the devices' load, and neither slower
+  driver edges, bypass, abstol nor a longer maximum step changed that (a one-word deck, tt).
+
 ## Core layout: the CMFB's phase lines pulled the output CM 3-6 mV low (core)
 - Failed: with the extracted core, startup gave cm_static_mv -3.1 at tt, -6.1 at ff_hot, -5.6
   at ff_cold and -6.3 at ff_hot_lv, against -0.5 to -1.1 mV with the schematic core.
