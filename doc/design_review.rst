@@ -283,8 +283,9 @@ names the run that shows it.
      - ``make reference`` also prints each strobe's residue difference referred to the input
        (Y_k / 2^(k-1)) and the number of strobes compared, at tt, ss_cold and ff_hot
      - ``make reference``: residue_diff_lsb 0.014 (tt), 0.013 (ss_cold) and 0.018 (ff_hot)
-       over 100 strobes, codes and decisions equal; ``comparator_tb`` at the five crossings
-       (one sign decision at +1 mV differs at ff_rchigh, listed on signoff/pending)
+       over 100 strobes, codes and decisions equal; ``comparator_tb`` at the three corners and five
+       crossings (one sign decision at +1 mV differs under trtol 2 at ff_hot and ff_rchigh,
+       listed on signoff/pending)
    * - T14
      - The budget Ron <= 2 kOhm at ss_cold holds only for the 6-unit switches
      - minor

@@ -120,7 +120,7 @@ times, in reset too, so the output common mode settles while the converter is he
 ## 5. Characteristics
 
 The figures in this section come from one `.ci/run` on a clean clone with an empty HOME
-(RUNNAME), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
+(commit 68273ed; the later commits change only documents, plots and a schematic attribute that leaves every netlist as it was), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
 SIGNOFF PASS for both. Every converter bench simulates the **extracted** core with the other
 cells as schematic transistors. The sequencer runs in Icarus through d_cosim. The model rows
 come from the **model** with its parameters from that run's transistor benches at each corner.
@@ -145,14 +145,14 @@ The specification's rows are listed below with the bench that judges each.
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 8.0 µs | 8.0 µs | 4.1 µs | startup, extracted |
 | sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave | 56.9 dB | 57.2 dB | 56.2 dB | model (noise an estimate) |
 | sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed | model |
-| model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 0 LSB | model and conv-like run, extracted |
+| model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 0 LSB | model against a transistor run of the four levels, extracted |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq, Icarus |
 | flow_violations | routed with no violation | 0 | | | flow, OpenROAD |
 | flow_slack_slow, flow_slack_fast | slack ≥ 0 with a 5 % derate | 0.320 ns (ss_n40C_1v60) | | 0.164 ns (ff_n40C_1v95) | flow, OpenROAD |
 | seq_area | sequencer area (reported) | 11 581 µm² (die), 5 074 µm² (cells) | | | flow, OpenROAD |
 
 The codes of the ten words of conv at tt are 512 (mid), 123 (12 %), 389 (38 %), 645 (63 %) and
-900 (88 %) on both channels, against ideal values of 122.4, 389.1, 645.1 and 900.6, so the
+900 (88 %) on both channels, against x = 122.38, 388.62, 644.62 and 900.62 (each 0.12 LSB from a code edge), so the
 12 % and 88 % levels read +1 and −1 LSB.
 
 ### 5.2 The project's own rows
@@ -183,8 +183,8 @@ The figures below are printed by the same benches and judged by no row.
 | CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
 
 The run took WALL s of wall time and CPU s of CPU time on six cores of this machine.
-`conv` simulates 364 µs of the converter; at tt it took 659 s on one thread with five other
-simulations on the machine, 0.55 µs simulated a second (core extracted).
+`conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
+two-core run), 0.78 µs simulated a second with the core extracted.
 
 ## 6. Curves
 
@@ -227,12 +227,12 @@ bench is a sign-off bench.
 | ota | folded cascode with a low-Vt NMOS input pair at 15 µA a side, each device cascoded; PMOS sources of 30 µA (12/3 µm fingers), PMOS and NMOS cascodes, NMOS sinks (3.25/2 µm fingers) under vcmfb; 60 µA in all | gain 79.0 / 79.1 / 77.4 dB, unity gain 30 MHz (ota_ac); inside the drawn core 67.7 / 67.3 / 67.7 dB with the CMFB clocked (core_gain) |
 | cmfb | switched capacitor: CC one 6.2 µm MIM unit (80.6 fF) a side, CS four units (322 fF), refreshed once every four clocks; a half-size dummy on vcmfb and bottom-plate switches 0.5 ns late | output CM − vcm −0.55 / +1.85 / −3.01 mV, settled 8.0 / 8.0 / 4.1 µs after the ramp (startup); loop margin 85.6 / 91.7 / 83.6° (ota_loop) |
 | caparray | C1, C2 and C3 of each side, four 12.35 µm cap_mim_m3_1 units each (1.25 pF), bottom plates on a, c and f | see section 8 |
-| comparator | differential-difference preamplifier, StrongARM latch, NAND hold latch preset at each strobe; strobe delay inside the cell | BLK_CMP |
-| cmpref | eight 50.7 kΩ high-sheet poly segments, taps at 3/8, 1/2 and 5/8 of the reference | BLK_TAP |
-| tgate, tgpair | low-Vt NMOS 1/0.15 µm and PMOS 2/0.35 µm per unit with its driver; tgpair puts both sides of a pair on one driver; 6 units on X and Y, 4 on the references, 2 elsewhere, 1 for xx | BLK_RON |
-| dly | two long-channel inverters and two short ones, delaying both edges; l = 2, 3 and 5 µm | BLK_DLY |
-| mkdly | delays the rising edge only, for cx, yy and xx | BLK_MK |
-| bias | wide-swing cascode mirror from the 10 µA bench current | BLK_BIAS |
+| comparator | differential-difference preamplifier, StrongARM latch, NAND hold latch preset at each strobe; strobe delay inside the cell | strobe delay 4.0 / 4.6 / 3.6 ns, evaluation window 13.0 / 15.3 / 11.2 ns, decision 1.6 / 2.3 / 1.4 ns; every one of 54 decisions right, 1 mV from each threshold and beyond, with the preset holding where the latch is kept from resolving; 39 µA (comparator_tb) |
+| cmpref | eight 50.7 kΩ high-sheet poly segments, taps at 3/8, 1/2 and 5/8 of the reference | taps at their fractions to within 1 nV; the references move 25 / 23 / 27 µV through 10 Ω when the comparators strobe (comparator_tb) |
+| tgate, tgpair | low-Vt NMOS 1/0.15 µm and PMOS 2/0.35 µm per unit with its driver; tgpair puts both sides of a pair on one driver; 6 units on X and Y, 4 on the references, 2 elsewhere, 1 for xx | Ron at 0.5-1.3 V, 6 / 4 / 2 / 1 units: 0.56 / 0.83 / 1.66 / 3.27 kΩ at tt, 1.64 / 2.47 / 4.87 / 9.18 kΩ at ss_cold, 0.52 / 0.77 / 1.54 / 3.03 kΩ at ff_hot; cx's slow break 3.8 / 4.5 / 3.4 ns (cells_tb) |
+| dly | two long-channel inverters and two short ones, delaying both edges; l = 2, 3 and 5 µm | make and break: l = 2 µm 2.5 and 3.6 / 3.0 and 4.4 / 2.2 and 3.0 ns; l = 3 µm 4.6 and 7.5 / 5.4 and 9.3 / 4.1 and 6.2 ns; l = 5 µm 10.6 and 19.4 / 12.0 and 24.5 / 9.7 and 15.7 ns (cells_tb) |
+| mkdly | delays the rising edge only, for cx, yy and xx | 22.1 / 25.9 / 19.3 ns (cells_tb) |
+| bias | wide-swing cascode mirror from the 10 µA bench current | 40.2 / 39.9 / 40.4 µA from the supply (72 µW at tt), copy error −0.01 / −0.08 / +0.03 %, lowest saturation margin 82 / 23 / 93 mV (bias_tb) |
 | mux2 | two tgate units a switch, itself plate b's sampling switch | 1.6 kΩ at tt, 4.9 kΩ at ss_cold |
 | okera_seq | counters, decoder with non-overlapping enables, correction; sky130hd | 0 violations, slack 0.320 ns slow and 0.164 ns fast, 107.6 µm square (flow) |
 
@@ -302,15 +302,15 @@ signoff/okera_core.toml core` writes (Magic, capacitance only).
 | from a plate to vss | 47 fF (dp, dn) to 79 fF (ap, fn) |
 
 With this extraction in the converter, the `xfer` bench of tests/crossings/crossings.toml
-(decisions set by the bench, `make xfer`) fits each cycle's error Y(k+1) − (2·Y(k) − d(k)·Vref)
+(decisions set by the bench, run by `make blocks` and `make xfer`) fits each cycle's error Y(k+1) − (2·Y(k) − d(k)·Vref)
 to an offset, a gain error and an error per decision (ref_err), and gives the largest single
 error (cycle_err).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ref_err (mV per decision) | +0.11 | +0.32 | +0.19 |
-| gain_err (%) | −0.109 | −0.108 | −0.096 |
-| cycle_err (mV) | 0.42 | 0.22 | 0.26 |
+| ref_err (mV per decision) | +0.06 | +0.30 | +0.14 |
+| gain_err (%) | −0.101 | −0.102 | −0.082 |
+| cycle_err (mV) | 0.45 | 0.20 | 0.27 |
 
 The core_gain bench measures the OTA's open-loop DC gain inside the core, with the CMFB
 clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +0.5 V.
@@ -364,9 +364,11 @@ below.
 The residue differences at a strobe are largest in the late cycles, where a millivolt weighs
 1/256 LSB or less. comparator_tb repeats its 18 strobes of three comparators (inputs 1 to 50 mV
 from each threshold) at trtol 1 and 2 with the converter's 200 ns step, against a 10 ps
-reference. At the three corners and four of the five crossings every decision agrees. At
-ff_rchigh (ff devices, high resistors and capacitors, 85 °C, 1.9 V) trtol 2 gives one decision
-of the sign comparator at +1 mV the wrong way (the reference and trtol 1 agree), a listed miss.
+reference (`make blocks` and `make crossings`). At tt, ss_cold and four of the crossings every
+decision agrees. At ff_hot and at ff_rchigh trtol 2 takes one decision of the sign comparator,
++1 mV from its threshold just after a −50 mV input, the wrong way, where the reference and trtol 1
+take it right. This is a listed miss (signoff/pending): the converter decks keep trtol 2, since
+the reference run of the whole converter above gives the same decisions at every strobe.
 A sign decision of cycle 10 within 1 mV of zero moves the code only for an input within
 0.002 LSB of a code edge.
 
@@ -387,7 +389,7 @@ at every crossing, and the rows of the specification hold there, as the table be
 | startup output CM − vcm (mV, within ±5) | +1.5 | −2.4 | −3.4 | −2.0 | +1.2 |
 | comparator_tb wrong / unresolved / preset failures | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | comparator strobe delay, window (ns) | 5.9, 18.4 | 2.6, 8.8 | 4.4, 13.9 | 3.6, 11.2 | 4.6, 15.3 |
-| comparator_tb decisions differing at trtol 2 | 0 | 0 | 0 | **1** | 0 |
+| comparator_tb decisions differing at trtol 2 (of 54) | 0 | 0 | 0 | **1** | 0 |
 | bias_tb lowest saturation margin (mV) | 85 | 77 | 90 | 91 | 70 |
 | tgate Ron, 6 / 4 / 2 units (kΩ) | 0.96 / 1.45 / 2.96 | 0.43 / 0.65 / 1.29 | 0.53 / 0.80 / 1.59 | 0.52 / 0.77 / 1.54 | 1.64 / 2.47 / 4.87 |
 | dly break, l = 2 / 3 µm (ns) | 5.2 / 10.2 | 2.5 / 5.3 | 3.8 / 7.8 | 3.0 / 6.2 | 4.4 / 9.3 |

@@ -456,3 +456,15 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
 - Fix: none yet. The choices are a narrower noise bandwidth of the OTA in S, C1-C3 towards
   1.5 pF (make model-noise gives the model's figure), or X-Y opened with C2's plate already cut
   from X. The figures are estimates from .noise.
+
+## Step control: one 1 mV sign decision under trtol 2 at the fast corners (comparator_tb)
+- Failed: comparator_tb's run with the converter decks' step control (trtol 2, 200 ns maximum
+  step) took the sign comparator's decision at +1 mV, just after a −50 mV input, the wrong way
+  at ff_hot and at the crossing ff_rchigh. Its gear reference, its 10 ps reference and trtol 1
+  took it right, and every other of the 54 decisions agreed at every corner and crossing.
+- Cause: at the fast corners the latch regenerates within a few of trtol 2's steps, so a 1 mV
+  imbalance is left to the integrator.
+- Fix: none yet, so the case is listed on signoff/pending. The converter decks keep trtol 2,
+  because `make reference` shows the whole converter's decisions and codes equal to the tight
+  step's at tt, ss_cold and ff_hot, and trtol 1 would double CI's time. A sign decision within
+  1 mV of zero moves a code only for an input within 0.002 LSB of a code edge.

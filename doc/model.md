@@ -67,17 +67,17 @@ bins, which count as signal on the mains wave.
 
 ## 3. Parameters at each corner
 
-The parameters below were measured by one run of the model bench at each corner
-(`signoff sim signoff/okera.toml model --corner C --samples 0`).
+The parameters below were measured by the model bench of one `.ci/run` on a clean clone (the
+run that the datasheet's section 5 names), at each corner.
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | OTA gain at 0 V, ±0.25 V, ±0.5 V (dB) | 80.14, 79.90, 78.99 | 80.54, 80.25, 79.11 | 78.41, 78.19, 77.39 |
 | comparator hi, lo, sign offset (mV) | −0.005, +0.005, +0.001 | +0.005, −0.005, +0.001 | −0.005, +0.005, −0.001 |
-| e_ref (mV per decision) | +0.025 | +0.285 | +0.112 |
-| e_gain (% per cycle) | −0.081 | −0.097 | −0.065 |
-| e_ofs (mV per cycle) | −0.062 | +0.002 | −0.073 |
-| settling left of a 0.38 V step at 500 ns | 1.1e-6 | 1.0e-6 | 3.4e-6 |
+| e_ref (mV per decision) | +0.002 | +0.287 | +0.103 |
+| e_gain (% per cycle) | −0.082 | −0.099 | −0.071 |
+| e_ofs (mV per cycle) | −0.074 | −0.006 | −0.082 |
+| settling left of a 0.44 V step at 500 ns | 2.1e-6 | 0.4e-6 | 7.0e-6 |
 | noise: input, X, P1, P2, P3 (µV rms) | 75, 228, 196, 175, 160 | 56, 237, 140, 122, 106 | 89, 243, 235, 214, 196 |
 
 The comparators' offsets are those of the schematic without mismatch; the fixed-seed
@@ -86,28 +86,27 @@ mismatch samples of `conv` are not carried into the model.
 ## 4. Results
 
 Each corner's figures come from the same run as its parameters. Time is the wall time of the
-run, on one thread, with other simulations sharing the machine.
+bench, on one thread, with eight other simulations sharing six cores.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| sndr (lower of the two waves) | ≥ 56 dB | **56.90 dB** | 57.15 dB | 56.27 dB |
-| sine, mains wave | | 56.98, 56.90 dB | 57.30, 57.15 dB | 56.39, 56.27 dB |
+| sndr (lower of the two waves) | ≥ 56 dB | **56.92 dB** | 57.18 dB | 56.19 dB |
+| sine, mains wave | | 56.94, 56.92 dB | 57.28, 57.18 dB | 56.30, 56.19 dB |
 | sndr_stretch | ≥ 59 dB (stretch) | missed | missed | missed |
-| model_agree | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB |
-| time of the bench | < 10 min | 8.2 min | 8.5 min | 7.8 min |
+| model_agree | ≤ 1 LSB | 1 LSB | 1 LSB | 0 LSB |
+| time of the bench | | 8.9 min | 9.4 min | 9.0 min |
 
-The codes of the five words follow; each pair is the transistor code, then the model's.
+The codes of the four words follow; each pair is the transistor code, then the model's.
 
 | word | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mid, ch0 | 512, 512 | 512, 512 | 512, 512 |
-| 12 %, ch1 | 123, 122 | 123, 122 | 122, 122 |
 | 38 %, ch0 | 389, 389 | 389, 389 | 389, 389 |
-| 63 %, ch1 | 645, 645 | 645, 645 | 644, 645 |
-| 88 %, ch0 | 900, 900 | 900, 901 | 900, 900 |
+| 12 %, ch1 | 123, 122 | 123, 122 | 122, 122 |
+| 88 %, ch0 | 900, 900 | 901, 901 | 900, 900 |
+| 63 %, ch1 | 645, 645 | 645, 645 | 645, 645 |
 
 Each level sits 0.12 LSB from a code edge, so a difference of 0.12 LSB between the model and
-the transistors turns into a whole code; the words that differ are at 12 %, 63 % and 88 %, where the
+the transistors turns into a whole code. The word that differs is at 12 %, where the
 transistors' transfer and the model's part by a few tenths of an LSB.
 
 SNDR is set by noise. With the noise off the model reads 61.0 dB at ff_hot (61.5 dB at tt), close to quantisation alone.
@@ -117,8 +116,9 @@ The largest noise term is the charge frozen on X when X–Y opens: 228 µV at X,
 
 ## 5. Runs outside CI
 
-These runs use the parameters of the model bench's runs above (`make model-bench` makes them
-afresh). Their output is written to build/model/*.txt.
+These runs took their parameters from one `make model-bench` run at each corner, made on the
+same circuits before the run of sections 3 and 4 (its e_ref was +0.025 / +0.285 / +0.112 mV and
+its e_gain −0.081 / −0.097 / −0.065 %). Their output is written to build/model/*.txt.
 
 ### 5.1 Linearity
 
@@ -188,5 +188,6 @@ tests/faults/cmpref_taps_swapped.patch exchanges the labels of the reference lad
 5/8 taps in cmpref, a slip that leaves comparator hi at −Vref/4 and lo at +Vref/4, past the
 redundancy's reach. Its `[[fault]]` entry expects spec:sndr to fail. On a patched copy at tt the
 comparator run measured −250.0 and +250.0 mV, the model read 22.0 dB (sine), and the model
-still agreed with the transistors (0 LSB: both read 128 at 12 % and 512 at 38 %). Only tt was
-run on the copy; signoff reruns the row at every corner.
+still agreed with the transistors (0 LSB: both read 128 at 12 % and 512 at 38 %). In the CI run
+of sections 3 and 4, sign-off applied the patch and the row sndr failed, so the fault was
+caught.
