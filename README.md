@@ -29,7 +29,7 @@ doc/datasheet.md.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 68273ed; the later commits change only documents, plots and a schematic attribute that leaves every netlist as it was), which
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 68273ed; the later commits change only documents, plots, the pending list and a schematic attribute that leaves every netlist as it was), which
 ended in SIGNOFF PASS for signoff/okera.toml and signoff/okera_core.toml. The converter benches
 simulate the **extracted** core with every other cell as schematic transistors. The model rows
 come from the real-number **model** with its parameters from that run's transistor benches.
@@ -53,8 +53,11 @@ The datasheet (doc/datasheet.md) gives every figure with its bench.
 | flow_* | sequencer routed with no violation, slack ≥ 0 with a 5 % derate (OpenROAD) | 0 violations, 0.320 ns slow, 0.164 ns fast | | |
 | core | DRC, LVS, OTA gain in the drawn core ≥ 66 dB (extracted) | clean, matched, 67.7 dB | 67.3 dB | 67.7 dB |
 
-The run took WALL s on six cores (CPU s of CPU time). `conv` simulates 364 µs of the converter.
-At tt it took 467 s on a core of its own (the two-core run below), 0.78 µs simulated a second
+That run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, which
+it shared with three block simulations. The same commit on two cores of their own
+(`taskset -c 0,1 .ci/run`) took TWOCORE s of wall time and TWOCPU s of CPU time.
+`conv` simulates 364 µs of the converter.
+At tt it took 467 s on a core of its own (the two-core run), 0.78 µs simulated a second
 with the core extracted.
 
 ## Use

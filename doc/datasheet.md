@@ -120,7 +120,7 @@ times, in reset too, so the output common mode settles while the converter is he
 ## 5. Characteristics
 
 The figures in this section come from one `.ci/run` on a clean clone with an empty HOME
-(commit 68273ed; the later commits change only documents, plots and a schematic attribute that leaves every netlist as it was), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
+(commit 68273ed; the later commits change only documents, plots, the pending list and a schematic attribute that leaves every netlist as it was), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
 SIGNOFF PASS for both. Every converter bench simulates the **extracted** core with the other
 cells as schematic transistors. The sequencer runs in Icarus through d_cosim. The model rows
 come from the **model** with its parameters from that run's transistor benches at each corner.
@@ -182,7 +182,9 @@ The figures below are printed by the same benches and judged by no row.
 | OTA unity-gain frequency (MHz), open-loop margin (°) | 30.1, 75.9 | 30.5, 76.4 | 30.9, 75.0 | ota_ac |
 | CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
 
-The run took WALL s of wall time and CPU s of CPU time on six cores of this machine.
+The run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, shared
+with three block simulations. The same commit on two cores of its own took TWOCORE s of wall
+time.
 `conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
 two-core run), 0.78 µs simulated a second with the core extracted.
 
