@@ -127,7 +127,8 @@ netlists; R11-R19 from reading them beside one held-out conversion and three ste
      - blocks
      - Half-size dummy on vcmfb, equal top switches, bottom-plate switches 0.5 ns late, CS of
        four units
-     - ``startup`` cm_static_mv and vcmfb_vbn_mv at every corner and crossing
+     - row startup_cm_static (within 5 mV at the three corners); ``startup`` cm_static_mv and
+       vcmfb_vbn_mv at the five crossings (datasheet, section 10.2)
    * - R14
      - No gap short after the sign strobe
      - degrades
