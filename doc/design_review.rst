@@ -126,7 +126,8 @@ netlists; R11-R19 from reading them beside one held-out conversion and three ste
      - The CMFB's own switch charge held the output CM 8-13 mV off vcm
      - blocks
      - Half-size dummy on vcmfb, equal top switches, bottom-plate switches 0.5 ns late, CS of
-       four units
+       four units; in the drawn core vcmfb's risers shielded and cm2's coupling
+       balanced against cm2b's
      - row startup_cm_static (within 5 mV at the three corners); ``startup`` cm_static_mv and
        vcmfb_vbn_mv at the five crossings (datasheet, section 10.2)
    * - R14
