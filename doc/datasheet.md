@@ -282,8 +282,8 @@ of its complement cm2b (0.365 and 0.369 fF), so that their feedthrough cancels.
 
 ![core layout](plots/core_layout.png)
 
-The figures below come from `signoff run signoff/okera_core.toml` (the picture from
-doc/plots/core_layout.py).
+The figures below come from `signoff run signoff/okera_core.toml` in the CI run of section 5 (the
+picture from doc/plots/core_layout.py).
 
 | item | result |
 |---|---|
@@ -319,12 +319,13 @@ clocked and C1 and C3 on Y, as the lowest slope of Y over X between −0.5 and +
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| core_gain, extracted (dB) | 67.7 | 67.5 | 67.7 | ≥ 66 |
+| core_gain, extracted (dB) | 67.7 | 67.3 | 67.7 | ≥ 66 |
 
-The same bench gives 68.4 dB on the schematic at tt and 68.3 dB at ss_cold, against 79.3 dB
-from ota_ac, whose bench holds the output common mode with an ideal amplifier. The difference
+The same bench on the schematic (`signoff sim signoff/okera_core.toml core_gain --schematic`, run
+before the last layout change) gave 68.4 dB at tt and 68.3 dB at ss_cold, against 79.0 dB from
+ota_ac, whose bench holds the output common mode with an ideal amplifier. The difference
 is the switched CMFB. Its CS of 322 fF, refreshed once every 4 µs, loads each output like
-about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.5 dB
+about 12 MΩ, and in the extraction the plate parasitics at sb add to CS. The row keeps 1.3 dB
 of margin.
 
 ## 9. Integration notes
