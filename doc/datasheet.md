@@ -183,7 +183,7 @@ The figures below are printed by the same benches and judged by no row.
 | CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
 
 The run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, shared
-with three block simulations. The same commit on two cores of its own took TWOCORE s of wall
+with three block simulations. The same commit on two cores of its own took 5837 s (97 min) of wall
 time.
 `conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
 two-core run), 0.78 µs simulated a second with the core extracted.
