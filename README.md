@@ -55,7 +55,7 @@ The datasheet (doc/datasheet.md) gives every figure with its bench.
 
 That run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, which
 it shared with three block simulations. The same commit on two cores of their own
-(`taskset -c 0,1 .ci/run`) took 5837 s (97 min) of wall time and 10 579 s of CPU time, within 100 minutes by 3.
+(`taskset -c 0,1 .ci/run`) took 5837 s (97 min) of wall time and 10 579 s of CPU time.
 `conv` simulates 364 µs of the converter.
 At tt it took 467 s on a core of its own (the two-core run), 0.78 µs simulated a second
 with the core extracted.
