@@ -27,10 +27,20 @@ test: meas-test signoff
 meas-test:
 	tclsh meas/tests/all.tcl
 
+# Every configuration runs whole and at once: the later ones into build/NAME.signoff.log, printed
+# after the first ends, so that their runs fill the cores that the first one's faults leave idle.
 signoff: all
-	@rc=0; for c in $(CONFIGS); do \
-	  t0=$$(date +%s); signoff run $$c || rc=1; \
-	  echo "wall time of signoff run $$c: $$(( $$(date +%s) - t0 )) s"; \
+	@rc=0; pids=; first=$(firstword $(CONFIGS)); \
+	for c in $(wordlist 2,99,$(CONFIGS)); do \
+	  ( t0=$$(date +%s); r=0; signoff run $$c || r=1; \
+	    echo "wall time of signoff run $$c: $$(( $$(date +%s) - t0 )) s"; exit $$r \
+	  ) >build/$$(basename $$c .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	t0=$$(date +%s); signoff run $$first || rc=1; \
+	echo "wall time of signoff run $$first: $$(( $$(date +%s) - t0 )) s"; \
+	for c in $(wordlist 2,99,$(CONFIGS)); do \
+	  set -- $$pids; pid=$$1; shift; pids="$$*"; \
+	  wait $$pid || rc=1; cat build/$$(basename $$c .toml).signoff.log; \
 	done; exit $$rc
 
 netlists: $(NETS)

@@ -10,7 +10,14 @@ set root [pwd]
 source [file join $root meas okera_meas.tcl]
 source [file join $root model model_run.tcl]
 
-proc fail {msg} { puts stderr "model bench: $msg"; exit 1 }
+# A failure stops the decks still running, then exits non-zero.
+proc fail {msg} {
+    puts stderr "model bench: $msg"
+    if {[info exists ::started]} {
+        dict for {name run} $::started { catch {exec kill {*}[pid [lindex $run 1]]} }
+    }
+    exit 1
+}
 
 foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
     if {![info exists ::env($v)]} { fail "$v is not set" }
@@ -18,24 +25,38 @@ foreach v {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
 set dir $::env(SIGNOFF_DIR)
 
 # ---------------------------------------------------------------- decks
-# A deck of benches/model as ngspice runs it here: the corner's header and cells, and the
-# project's SPICE above the cells in place of its includes.
-proc deck {name} {
+# A deck of benches/model as ngspice runs it here: the corner's header and cells, the project's
+# SPICE above the cells in place of its includes, the values in params on its .param lines, and
+# its waveform file SRC_wave.txt renamed NAME_wave.txt.
+proc deck {name src {params {}}} {
     global root dir
-    set f [open [file join $root benches model $name.sp]]
+    set f [open [file join $root benches model $src.sp]]
     set lines [split [read $f] \n]
     close $f
     set out [list "[lindex $lines 0] ($::env(SIGNOFF_CORNER))" \
                  ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    set unset [dict keys $params]
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+\.\./\.\./(spice/\S+)$} $line - rel]} {
             set g [open [file join $root $rel]]
             lappend out "* ---- $rel" [string map [list {$ROOT} $root] [read $g]]
             close $g
+        } elseif {[regexp {^\.param\s} $line] && [dict size $params]} {
+            set pairs {}
+            foreach pair [lrange $line 1 end] {
+                lassign [split $pair =] k v
+                if {[dict exists $params $k]} {
+                    set v [dict get $params $k]
+                    set unset [lsearch -all -inline -not -exact $unset $k]
+                }
+                lappend pairs $k=$v
+            }
+            lappend out ".param [join $pairs]"
         } else {
-            lappend out $line
+            lappend out [string map [list ${src}_wave.txt ${name}_wave.txt] $line]
         }
     }
+    if {[llength $unset]} { fail "$src.sp has no .param [join $unset {, }]" }
     set path [file join $dir $name.sp]
     set g [open $path w]
     puts $g [join $out \n]
@@ -43,14 +64,27 @@ proc deck {name} {
     return $path
 }
 
+# The decks run side by side, one ngspice process (one thread) each: launch starts one on a
+# pipe to its input, which batch mode leaves unread, and finish closes the pipe, which waits
+# for the process and reports its exit status, then checks its log and returns the log's text.
 set times {}
-proc simulate {name} {
-    global dir times
-    set path [deck $name]
+set started {}
+proc launch {name {src {}} {params {}}} {
+    global dir started
+    if {$src eq {}} { set src $name }
+    set path [deck $name $src $params]
     set log [file join $dir $name.log]
-    set t0 [clock milliseconds]
-    set rc [catch {exec ngspice -b $path >& $log} msg]
-    dict set times $name [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set started $name [list [clock milliseconds] \
+        [open |[list ngspice -b $path >& $log] w]]
+}
+proc finish {name} {
+    global dir times started
+    lassign [dict get $started $name] t0 ch
+    set rc [catch {close $ch} msg]
+    dict unset started $name
+    set log [file join $dir $name.log]
+    # the run's time ends at its log's last write (to the second), not when finish came to it
+    dict set times $name [expr {max(0.0, [file mtime $log] - $t0 / 1000.0)}]
     set f [open $log]
     set text [read $f]
     close $f
@@ -71,10 +105,16 @@ proc figure {text name} {
 }
 
 cd $dir
+set t_bench [clock milliseconds]
 
 if {[catch {
+    # the two frames of the levels first: they take longest
+    launch levels_1 levels {lev0 0.38 lev1 0.12}
+    launch levels_2 levels {lev0 0.88 lev1 0.63}
+    foreach name {comparator cycle ota noise} { launch $name }
+
     # ------------------------------------------------------------ OTA gain over the swing
-    set text [simulate ota]
+    set text [finish ota]
     set gains {}
     foreach k {0 1 2 3 4} {
         if {![regexp -line "^level $k gain (\\S+) dB$" $text - g] || ![string is double -strict $g]} {
@@ -85,7 +125,7 @@ if {[catch {
     figure $text gain_db
 
     # ------------------------------------------------------------ comparator offsets
-    set text [simulate comparator]
+    set text [finish comparator]
     foreach n {offset_hi_mv offset_lo_mv offset_mid_mv} {
         set fig($n) [figure $text $n]
         # an offset at the end of its search is out of the search's reach
@@ -94,7 +134,7 @@ if {[catch {
     }
 
     # ------------------------------------------------------------ noise of each sampling
-    set text [simulate noise]
+    set text [finish noise]
     if {[regexp -line {operating point\(s\) off} $text]} { fail "noise: an operating point is off" }
     set noise {}
     foreach k {0 1 2 3 4} {
@@ -105,20 +145,11 @@ if {[catch {
     }
 
     # ------------------------------------------------------------ one cycle with set decisions
-    set text [simulate cycle]
+    set text [finish cycle]
     set fig(settle_frac) [figure $text settle_frac]
     set fig(settle_err_mv) [figure $text settle_err_mv]
     set post [exec tclsh [file join $root meas strobe_post.tcl] --forced cycle_wave.txt strobes.txt]
     foreach n {ref_err_mv gain_err_pct offset_err_mv cycle_err_mv} { set fig($n) [figure $post $n] }
-
-    # ------------------------------------------------------------ transistor levels
-    set text [simulate levels]
-    set words [okera::record_codes [okera::read_table levels_wave.txt]]
-    set want {0 1 0 1}
-    if {[llength $words] != 4} { fail "levels: [llength $words] words, expected 4" }
-    foreach w $words ch $want {
-        if {[lindex $w 0] != $ch} { fail "levels: words on channels [join $words ,], expected $want" }
-    }
 
     # ------------------------------------------------------------ parameters
     set p [dict create VREF 0.5]
@@ -151,6 +182,17 @@ if {[catch {
     dict set times model_levels [expr {([clock milliseconds] - $t0) / 1000.0}]
     set model_codes [list [lindex $m0 0] [lindex $m1 0] [lindex $m0 1] [lindex $m1 1]]
 
+    # ------------------------------------------------------------ transistor levels, still running while the model ran
+    set words {}
+    foreach run {levels_1 levels_2} {
+        finish $run
+        set w [okera::record_codes [okera::read_table ${run}_wave.txt]]
+        if {[llength $w] != 2 || [lindex $w 0 0] != 0 || [lindex $w 1 0] != 1} {
+            fail "$run: words on channels [join $w ,], expected one on ch0, then one on ch1"
+        }
+        lappend words {*}$w
+    }
+
     # ------------------------------------------------------------ figures
     foreach k {0 1 2 3 4} g $gains { puts [format "gain_%d_db = %.3f" $k $g] }
     foreach n {offset_hi_mv offset_lo_mv offset_mid_mv ref_err_mv gain_err_pct offset_err_mv
@@ -170,12 +212,8 @@ if {[catch {
     puts [format "sndr_mains_db = %.3f" $mains]
     puts [format "sndr_db = %.3f" [expr {min($sine, $mains)}]]
     puts "agree_lsb = $agree"
-    set total 0.0
-    dict for {k v} $times {
-        puts [format "time_%s_s = %.1f" $k $v]
-        set total [expr {$total + $v}]
-    }
-    puts [format "time_s = %.1f" $total]
+    dict for {k v} $times { puts [format "time_%s_s = %.1f" $k $v] }
+    puts [format "time_s = %.1f" [expr {([clock milliseconds] - $t_bench) / 1000.0}]]
 } msg]} {
     fail $msg
 }

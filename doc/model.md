@@ -38,9 +38,11 @@ an estimate: ngspice has no periodic noise analysis and its devices are silent i
 ## 2. The model bench
 
 `model` is a command bench (benches/model/model_bench.tcl) that runs once a corner. It writes
-its own decks from benches/model/ with the corner's models and cells, runs them one after
-another on one thread, writes model_params.txt in its run folder, runs the model and prints
-its figures. The decks are derived from the existing benches:
+its own decks from benches/model/ with the corner's models and cells and runs them side by side,
+one single-threaded ngspice process each. Once the block decks have ended it writes
+model_params.txt in its run folder and runs the model while the two frames of the levels are
+still on the transistors, then prints its figures. The decks are derived from the existing
+benches:
 
 | deck | derived from | gives |
 |---|---|---|
@@ -48,7 +50,7 @@ its figures. The decks are derived from the existing benches:
 | comparator.sp | comparator_tb, its offset search | offsets of comparator hi and lo (16 steps over ±300 mV, 9 µV) and of the sign comparator |
 | noise.sp | ota_ac's fixture, the loop's switch pairs and caparray | .noise across the held capacitor in S, P1, P2 and P3, 100 Hz to 10 GHz |
 | cycle.sp | xfer and settle | one word of ch0 with decisions set by the bench (e_ref, e_gain, e_ofs by meas/strobe_post.tcl); cycle 10's P1 held 5 µs for the settling of a 0.38 V step |
-| levels.sp | conv | the four levels on the transistors, four words over two frames |
+| levels.sp | conv | one frame of two levels on the transistors, from the supply ramp: run twice, 38 % and 12 %, then 88 % and 63 % |
 
 The model then converts a −1 dBFS 60 Hz sine on ch0 and the mains wave on ch1 in one run
 (16 cycles, 2048 samples a channel, noise on), and the four words of the levels (noise off).
