@@ -29,7 +29,7 @@ doc/datasheet.md.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 68273ed; the later commits change only documents, plots, the pending list and a schematic attribute that leaves every netlist as it was), which
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 5b044ad; the later commits change only documents), which
 ended in SIGNOFF PASS for signoff/okera.toml and signoff/okera_core.toml. The converter benches
 simulate the **extracted** core with every other cell as schematic transistors. The model rows
 come from the real-number **model** with its parameters from that run's transistor benches.
@@ -48,16 +48,16 @@ The datasheet (doc/datasheet.md) gives every figure with its bench.
 | power | analog power ≤ 1.2 mW at tt (extracted) | 0.342 mW | – | – |
 | sndr | SNDR ≥ 56 dB on a sine and a mains wave (model, noise an estimate) | 56.9 dB | 57.2 dB | 56.2 dB |
 | sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed |
-| model_agree | model within 1 LSB of the transistors (model, extracted) | 1 LSB | 1 LSB | 0 LSB |
+| model_agree | model within 1 LSB of the transistors (model, extracted) | 1 LSB | 1 LSB | 1 LSB |
 | seq_fail, seq_unknown | sequencer bench and reset test (Icarus) | 0, 0 | | |
 | flow_* | sequencer routed with no violation, slack ≥ 0 with a 5 % derate (OpenROAD) | 0 violations, 0.320 ns slow, 0.164 ns fast | | |
 | core | DRC, LVS, OTA gain in the drawn core ≥ 66 dB (extracted) | clean, matched, 67.7 dB | 67.3 dB | 67.7 dB |
 
-That run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, which
-it shared with three block simulations. The same commit on two cores of their own
-(`taskset -c 0,1 .ci/run`) took 5837 s (97 min) of wall time and 10 579 s of CPU time.
+That run took 1546 s (26 min) of wall time and 11 227 s of CPU time on the eight cores of this
+machine, with nothing else running. The same commit on two cores of their own
+(`taskset -c 0,1 .ci/run`) took 5762 s (96 min) of wall time and 11 353 s of CPU time.
 `conv` simulates 364 µs of the converter.
-At tt it took 467 s on a core of its own (the two-core run), 0.78 µs simulated a second
+At tt it took 467 s on a core of its own (the two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second
 with the core extracted.
 
 ## Use
@@ -67,7 +67,7 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make conv` | builds everything and converts the four levels and mid-scale on both channels at tt, on transistors with the core extracted |
-| `make test` | the measurement code's tcltest tests, then `signoff run` whole on each configuration in signoff/ |
+| `make test` | the measurement code's tcltest tests, then `signoff run` whole on each configuration in signoff/, all at once, each one's output printed in turn |
 
 `.ci/run` installs what it needs, builds from source, runs `make test` and prints
 signoff/pending with its own wall and CPU time.

@@ -120,7 +120,7 @@ times, in reset too, so the output common mode settles while the converter is he
 ## 5. Characteristics
 
 The figures in this section come from one `.ci/run` on a clean clone with an empty HOME
-(commit 68273ed; the later commits change only documents, plots, the pending list and a schematic attribute that leaves every netlist as it was), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
+(commit 5b044ad; the later commits change only documents), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
 SIGNOFF PASS for both. Every converter bench simulates the **extracted** core with the other
 cells as schematic transistors. The sequencer runs in Icarus through d_cosim. The model rows
 come from the **model** with its parameters from that run's transistor benches at each corner.
@@ -145,7 +145,7 @@ The specification's rows are listed below with the bench that judges each.
 | startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 8.0 µs | 8.0 µs | 4.1 µs | startup, extracted |
 | sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave | 56.9 dB | 57.2 dB | 56.2 dB | model (noise an estimate) |
 | sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed | model |
-| model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 0 LSB | model against a transistor run of the four levels, extracted |
+| model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 1 LSB | model against a transistor run of the four levels, extracted |
 | seq_fail, seq_unknown | sequencer bench and reset test | 0, 0 | | | seq, Icarus |
 | flow_violations | routed with no violation | 0 | | | flow, OpenROAD |
 | flow_slack_slow, flow_slack_fast | slack ≥ 0 with a 5 % derate | 0.320 ns (ss_n40C_1v60) | | 0.164 ns (ff_n40C_1v95) | flow, OpenROAD |
@@ -182,11 +182,11 @@ The figures below are printed by the same benches and judged by no row.
 | OTA unity-gain frequency (MHz), open-loop margin (°) | 30.1, 75.9 | 30.5, 76.4 | 30.9, 75.0 | ota_ac |
 | CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
 
-The run took 3350 s of wall time and 11 788 s of CPU time on six cores of this machine, shared
-with three block simulations. The same commit on two cores of its own took 5837 s (97 min) of wall
-time.
+The run took 1546 s (26 min) of wall time and 11 227 s of CPU time on the eight cores of this
+machine, with nothing else running. The same commit on two cores of its own took 5762 s
+(96 min) of wall time.
 `conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
-two-core run), 0.78 µs simulated a second with the core extracted.
+two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second with the core extracted.
 
 ## 6. Curves
 

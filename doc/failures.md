@@ -468,3 +468,21 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
   because `make reference` shows the whole converter's decisions and codes equal to the tight
   step's at tt, ss_cold and ff_hot, and trtol 1 would double CI's time. A sign decision within
   1 mV of zero moves a code only for an input within 0.002 LSB of a code edge.
+
+## CI: 1966 s, over the 30-minute aim on eight cores (model bench and its fault)
+- Failed: a `.ci/run` of commit 6567e3e took 1966 s (33 min). In the two-core run of commit
+  68273ed the faults phase alone took 958 s, with one core idle.
+- Cause: the planted fault cmpref_taps_swapped reruns the model bench at its three corners, and
+  each run of the bench took 320-380 s, its six decks one after another on one thread (the
+  two-frame levels deck alone 185-220 s). Nothing else ran beside it at the end of the run, so
+  the faults phase was about as long as three model benches; okera_core then ran after okera.
+- Fix: the model bench runs its decks side by side, one single-threaded ngspice process each,
+  the levels as two one-frame decks, and runs the model while the levels are still on the
+  transistors (185 s at tt, 130 s at ff_hot, in CI on eight cores), and `make signoff` runs
+  both configurations at once, printing okera_core's output after okera's. Commit 5b044ad:
+  1546 s of wall time and 11 227 s of CPU on eight cores, the faults phase 206 s; on two cores
+  5762 s (96 min) and 11 353 s of CPU, the faults phase 737 s (the fault's three model benches
+  one after another, each on both cores). The two levels decks cost about 30 s of CPU a bench
+  more than the one two-frame deck, for their second supply ramp.
+- Left: on two cores the run is CPU-bound, 4 minutes inside its bound; conv's eleven runs are
+  half of its CPU.

@@ -69,8 +69,10 @@ bins, which count as signal on the mains wave.
 
 ## 3. Parameters at each corner
 
-The parameters below were measured by the model bench of one `.ci/run` on a clean clone (the
-run that the datasheet's section 5 names), at each corner.
+The parameters below were measured by the model bench of one `.ci/run` on a clean clone (commit
+5b044ad, the run that the datasheet's section 5 names), at each corner. The run before it
+(commit 68273ed, decks one after another, one two-frame levels deck) gave the same parameters
+and SNDR; its codes differ only at 63 % (section 4).
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -87,16 +89,16 @@ mismatch samples of `conv` are not carried into the model.
 
 ## 4. Results
 
-Each corner's figures come from the same run as its parameters. Time is the wall time of the
-bench, on one thread, with eight other simulations sharing six cores.
+Each corner's figures come from the same run as its parameters (commit 5b044ad). Time is the wall time of the bench, its six ngspice processes side by side, in that run on
+eight cores.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | sndr (lower of the two waves) | ≥ 56 dB | **56.92 dB** | 57.18 dB | 56.19 dB |
 | sine, mains wave | | 56.94, 56.92 dB | 57.28, 57.18 dB | 56.30, 56.19 dB |
 | sndr_stretch | ≥ 59 dB (stretch) | missed | missed | missed |
-| model_agree | ≤ 1 LSB | 1 LSB | 1 LSB | 0 LSB |
-| time of the bench | | 8.9 min | 9.4 min | 9.0 min |
+| model_agree | ≤ 1 LSB | 1 LSB | 1 LSB | 1 LSB |
+| time of the bench | | 3.1 min | 3.1 min | 2.2 min |
 
 The codes of the four words follow; each pair is the transistor code, then the model's.
 
@@ -105,11 +107,14 @@ The codes of the four words follow; each pair is the transistor code, then the m
 | 38 %, ch0 | 389, 389 | 389, 389 | 389, 389 |
 | 12 %, ch1 | 123, 122 | 123, 122 | 122, 122 |
 | 88 %, ch0 | 900, 900 | 901, 901 | 900, 900 |
-| 63 %, ch1 | 645, 645 | 645, 645 | 645, 645 |
+| 63 %, ch1 | 644, 645 | 645, 645 | 644, 645 |
 
 Each level sits 0.12 LSB from a code edge, so a difference of 0.12 LSB between the model and
-the transistors turns into a whole code. The word that differs is at 12 %, where the
-transistors' transfer and the model's part by a few tenths of an LSB.
+the transistors turns into a whole code. At 12 % the transistors' transfer and the model's part
+by a few tenths of an LSB. At 63 % ch1 reads 644 at tt and ff_hot in the first frame after the
+supply ramp (start at 23.3 µs), where the earlier two-frame levels deck read 645 in its second
+frame (start at 91.3 µs): between the two the transistors' transfer
+moves by at least 0.12 LSB at that level, which the model does not carry.
 
 SNDR is set by noise. With the noise off the model reads 61.0 dB at ff_hot (61.5 dB at tt), close to quantisation alone.
 The largest noise term is the charge frozen on X when X–Y opens: 228 µV at X, weighted by
