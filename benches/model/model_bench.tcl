@@ -108,7 +108,7 @@ cd $dir
 set t_bench [clock milliseconds]
 
 if {[catch {
-    # the two frames of the levels first: they take longest
+    # the two frames of the levels first: they take longest, and run on while the model runs
     launch levels_1 levels {lev0 0.38 lev1 0.12}
     launch levels_2 levels {lev0 0.88 lev1 0.63}
     foreach name {comparator cycle ota noise} { launch $name }
@@ -182,7 +182,7 @@ if {[catch {
     dict set times model_levels [expr {([clock milliseconds] - $t0) / 1000.0}]
     set model_codes [list [lindex $m0 0] [lindex $m1 0] [lindex $m0 1] [lindex $m1 1]]
 
-    # ------------------------------------------------------------ transistor levels, still running while the model ran
+    # ------------------------------------------------------------ transistor levels
     set words {}
     foreach run {levels_1 levels_2} {
         finish $run

@@ -29,7 +29,7 @@ doc/datasheet.md.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 5b044ad; the later commits change only documents), which
+The figures below come from one `.ci/run` on a clean clone with an empty HOME (commit 5b044ad; the later commits change only documents and two comments), which
 ended in SIGNOFF PASS for signoff/okera.toml and signoff/okera_core.toml. The converter benches
 simulate the **extracted** core with every other cell as schematic transistors. The model rows
 come from the real-number **model** with its parameters from that run's transistor benches.

@@ -120,7 +120,7 @@ times, in reset too, so the output common mode settles while the converter is he
 ## 5. Characteristics
 
 The figures in this section come from one `.ci/run` on a clean clone with an empty HOME
-(commit 5b044ad; the later commits change only documents), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
+(commit 5b044ad; the later commits change only documents and two comments), which ran `signoff run` on signoff/okera.toml and signoff/okera_core.toml and ended in
 SIGNOFF PASS for both. Every converter bench simulates the **extracted** core with the other
 cells as schematic transistors. The sequencer runs in Icarus through d_cosim. The model rows
 come from the **model** with its parameters from that run's transistor benches at each corner.
