@@ -54,8 +54,9 @@ The datasheet (doc/datasheet.md) gives every figure with its bench.
 | core | DRC, LVS, OTA gain in the drawn core ≥ 66 dB (extracted) | clean, matched, 67.7 dB | 67.3 dB | 67.7 dB |
 
 That run took 1546 s (26 min) of wall time and 11 227 s of CPU time on the eight cores of this
-machine, with nothing else running. The same commit on two cores of their own
-(`taskset -c 0,1 .ci/run`) took 5762 s (96 min) of wall time and 11 353 s of CPU time.
+machine, with nothing else running; a second run, of commit 6074b82 (two comments changed),
+took 1668 s (28 min) and 11 729 s of CPU time on the same cores. Commit 5b044ad on two cores of
+their own (`taskset -c 0,1 .ci/run`) took 5762 s (96 min) of wall time and 11 353 s of CPU time.
 `conv` simulates 364 µs of the converter.
 At tt it took 467 s on a core of its own (the two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second
 with the core extracted.

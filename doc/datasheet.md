@@ -183,8 +183,9 @@ The figures below are printed by the same benches and judged by no row.
 | CMFB loop margin (°) | 85.6 | 91.7 | 83.6 | ota_loop |
 
 The run took 1546 s (26 min) of wall time and 11 227 s of CPU time on the eight cores of this
-machine, with nothing else running. The same commit on two cores of its own took 5762 s
-(96 min) of wall time.
+machine, with nothing else running; a second run, of commit 6074b82 (two comments changed),
+took 1668 s (28 min) and 11 729 s of CPU time. Commit 5b044ad on two cores of its own took
+5762 s (96 min) of wall time.
 `conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
 two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second with the core extracted.
 
