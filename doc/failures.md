@@ -487,6 +487,6 @@ Each entry: what failed, its cause, and its fix. Newest at the end.
 - Left: on two cores the run is CPU-bound, 4 minutes inside its bound; conv's eleven runs are
   half of its CPU. On eight cores a second run (commit 6074b82, two comments changed) took
   1668 s and 11 729 s of CPU, so the same work varies by about 8 % between runs here. Its spec
-  phase ends with skew's three runs, which start only when the first eight conv runs end
-  (signoff started the runs in the order of the locked rows) and then took 790-880 s beside the
+  phase ended with skew's three runs, which started only when the first eight conv runs ended
+  (signoff started the runs in the order of the locked rows) and took 790-880 s beside the
   other jobs.
