@@ -89,8 +89,8 @@ mismatch samples of `conv` are not carried into the model.
 
 ## 4. Results
 
-Each corner's figures come from the same run as its parameters (commit 5b044ad). Time is the wall time of the bench, its six ngspice processes side by side, in that run on
-eight cores.
+Each corner's figures come from the same run as its parameters (commit 5b044ad). Time is the
+wall time of the bench, its six ngspice processes side by side, in that run on eight cores.
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -113,8 +113,8 @@ Each level sits 0.12 LSB from a code edge, so a difference of 0.12 LSB between t
 the transistors turns into a whole code. At 12 % the transistors' transfer and the model's part
 by a few tenths of an LSB. At 63 % ch1 reads 644 at tt and ff_hot in the first frame after the
 supply ramp (start at 23.3 µs), where the earlier two-frame levels deck read 645 in its second
-frame (start at 91.3 µs): between the two the transistors' transfer
-moves by at least 0.12 LSB at that level, which the model does not carry.
+frame (start at 91.3 µs): between the two the transistors' transfer moves by at least 0.12 LSB
+at that level, which the model does not carry.
 
 SNDR is set by noise. With the noise off the model reads 61.0 dB at ff_hot (61.5 dB at tt), close to quantisation alone.
 The largest noise term is the charge frozen on X when X–Y opens: 228 µV at X, weighted by
