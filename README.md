@@ -57,9 +57,8 @@ That run took 1546 s (26 min) of wall time and 11 227 s of CPU time on the eight
 machine, with nothing else running; a second run, of commit 6074b82 (two comments changed),
 took 1668 s (28 min) and 11 729 s of CPU time on the same cores. Commit 5b044ad on two cores of
 their own (`taskset -c 0,1 .ci/run`) took 5762 s (96 min) of wall time and 11 353 s of CPU time.
-`conv` simulates 364 µs of the converter.
-At tt it took 467 s on a core of its own (the two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second
-with the core extracted.
+`conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the two-core
+run of commit 68273ed, the same deck), 0.78 µs simulated a second with the core extracted.
 
 ## Use
 

@@ -187,7 +187,8 @@ machine, with nothing else running; a second run, of commit 6074b82 (two comment
 took 1668 s (28 min) and 11 729 s of CPU time. Commit 5b044ad on two cores of its own took
 5762 s (96 min) of wall time.
 `conv` simulates 364 µs of the converter. At tt it took 467 s on a core of its own (the
-two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second with the core extracted.
+two-core run of commit 68273ed, the same deck), 0.78 µs simulated a second with the core
+extracted.
 
 ## 6. Curves
 
