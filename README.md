@@ -44,7 +44,7 @@ The datasheet (doc/datasheet.md) gives every figure with its bench.
 | settle | residue within 0.25 LSB in ≤ 400 ns (extracted) | 170 ns | 212 ns | 160 ns |
 | ota_gain | OTA DC gain ≥ 66 dB (schematic) | 79.0 dB | 79.1 dB | 77.4 dB |
 | ota_pm | closed-loop phase margin ≥ 60° (schematic) | 85.6° | 90.0° | 83.0° |
-| startup | output CM within 10 mV of vcm ≤ 50 µs (extracted) | 8.0 µs | 8.0 µs | 4.1 µs |
+| startup | output CM within 10 mV of vcm ≤ 50 µs after a 10 µs supply ramp (extracted) | 8.0 µs | 8.0 µs | 4.1 µs |
 | power | analog power ≤ 1.2 mW at tt (extracted) | 0.342 mW | – | – |
 | sndr | SNDR ≥ 56 dB on a sine and a mains wave (model, noise an estimate) | 56.9 dB | 57.2 dB | 56.2 dB |
 | sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed |

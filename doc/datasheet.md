@@ -129,7 +129,9 @@ and ff_hot (ff, 1.9 V, 85 °C, low).
 
 ### 5.1 Main figures
 
-The specification's rows are listed below with the bench that judges each.
+The specification's rows are listed below with the bench that judges each. The startup bench
+ramps vdda and vddd from 0 in 10 µs with the references already up, rst_n low and the clock
+running, and counts from the end of the ramp; a faster ramp takes longer (section 9).
 
 | row | requirement | tt | ss_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|
@@ -142,7 +144,7 @@ The specification's rows are listed below with the bench that judges each.
 | settle | residue within 0.25 LSB in ≤ 400 ns, worst of P1–P3 | 170 ns | 212 ns | 160 ns | settle, extracted |
 | ota_gain | OTA DC gain ≥ 66 dB, lowest over ±0.5 V | 79.0 dB | 79.1 dB | 77.4 dB | ota_ac, schematic |
 | ota_pm | closed-loop margin ≥ 60°, lowest of IDLE/S, P1–P3, CMFB | 85.6° | 90.0° | 83.0° | ota_loop, schematic |
-| startup | output CM within 10 mV of vcm ≤ 50 µs after the ramp | 8.0 µs | 8.0 µs | 4.1 µs | startup, extracted |
+| startup | output CM within 10 mV of vcm ≤ 50 µs after a 10 µs ramp of vdda and vddd | 8.0 µs | 8.0 µs | 4.1 µs | startup, extracted |
 | sndr | SNDR ≥ 56 dB, lower of a 60 Hz sine and the mains wave | 56.9 dB | 57.2 dB | 56.2 dB | model (noise an estimate) |
 | sndr_stretch | SNDR ≥ 59 dB (printed only) | missed | missed | missed | model |
 | model_agree | model codes within 1 LSB of the transistors on the four levels | 1 LSB | 1 LSB | 1 LSB | model against a transistor run of the four levels, extracted |
@@ -229,7 +231,7 @@ bench is a sign-off bench.
 | block | choice | figures at tt / ss_cold / ff_hot |
 |---|---|---|
 | ota | folded cascode with a low-Vt NMOS input pair at 15 µA a side, each device cascoded; PMOS sources of 30 µA (12/3 µm fingers), PMOS and NMOS cascodes, NMOS sinks (3.25/2 µm fingers) under vcmfb; 60 µA in all | gain 79.0 / 79.1 / 77.4 dB, unity gain 30 MHz (ota_ac); inside the drawn core 67.7 / 67.3 / 67.7 dB with the CMFB clocked (core_gain) |
-| cmfb | switched capacitor: CC one 6.2 µm MIM unit (80.6 fF) a side, CS four units (322 fF), refreshed once every four clocks; a half-size dummy on vcmfb and bottom-plate switches 0.5 ns late | output CM − vcm −0.55 / +1.85 / −3.01 mV, settled 8.0 / 8.0 / 4.1 µs after the ramp (startup); loop margin 85.6 / 91.7 / 83.6° (ota_loop) |
+| cmfb | switched capacitor: CC one 6.2 µm MIM unit (80.6 fF) a side, CS four units (322 fF), refreshed once every four clocks; a half-size dummy on vcmfb and bottom-plate switches 0.5 ns late | output CM − vcm −0.55 / +1.85 / −3.01 mV, settled 8.0 / 8.0 / 4.1 µs after a 10 µs ramp of vdda and vddd with the references up, longer after a faster ramp (startup); loop margin 85.6 / 91.7 / 83.6° (ota_loop) |
 | caparray | C1, C2 and C3 of each side, four 12.35 µm cap_mim_m3_1 units each (1.25 pF), bottom plates on a, c and f | see section 8 |
 | comparator | differential-difference preamplifier, StrongARM latch, NAND hold latch preset at each strobe; strobe delay inside the cell | strobe delay 4.0 / 4.6 / 3.6 ns, evaluation window 13.0 / 15.3 / 11.2 ns, decision 1.6 / 2.3 / 1.4 ns; every one of 54 decisions right, 1 mV from each threshold and beyond, with the preset holding where the latch is kept from resolving; 39 µA (comparator_tb) |
 | cmpref | eight 50.7 kΩ high-sheet poly segments, taps at 3/8, 1/2 and 5/8 of the reference | taps at their fractions to within 1 nV; the references move 25 / 23 / 27 µV through 10 Ω when the comparators strobe (comparator_tb) |
@@ -338,9 +340,11 @@ of margin.
   references by 2.5 µA.
 - **Bias.** iref takes 10 µA into the pin from a current source referred to vdda. The bias cell
   mirrors it to the OTA, the CMFB and the comparators.
-- **Start-up.** After the supplies reach their level, the output common mode settles within
-  10 mV of vcm in the startup row's time; hold rst_n low and keep the clock running for at
-  least that long before the first start.
+- **Start-up.** Once vdda, vddd, the references, vcm and iref are up, hold rst_n low with the
+  clock running for 50 µs, the startup row's limit, before the first start. The row's figures
+  (8.0 µs at tt) follow a 10 µs ramp of vdda and vddd with the references already up. The
+  common mode settles over whole CMFB refreshes counted from power-up and a slow ramp holds
+  part of them, so a faster ramp takes longer after its end.
 - **Reset.** A reset in the middle of a word discards it. The next start converts normally.
 - **Inputs.** The inputs are sampled on C1 (1.25 pF a side) through the mux during S. The
   benches drive each input through 1 kΩ.
@@ -390,7 +394,7 @@ at every crossing, and the rows of the specification hold there, as the table be
 | ota_ac gain (dB, ≥ 66) | 75.7 | 80.3 | 74.9 | 79.0 | 78.3 |
 | ota_loop margin (deg, ≥ 60) | 89.0 | 81.8 | 84.7 | 85.1 | 86.3 |
 | settle (ns, ≤ 400) | 228 | 126 | 169 | 191 | 174 |
-| startup settling (µs, ≤ 50) | 8.0 | 8.0 | 8.0 | 4.0 | 8.1 |
+| startup settling after the 10 µs ramp (µs, ≤ 50) | 8.0 | 8.0 | 8.0 | 4.0 | 8.1 |
 | startup output CM − vcm (mV, within ±5) | +1.5 | −2.4 | −3.4 | −2.0 | +1.2 |
 | comparator_tb wrong / unresolved / preset failures | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
 | comparator strobe delay, window (ns) | 5.9, 18.4 | 2.6, 8.8 | 4.4, 13.9 | 3.6, 11.2 | 4.6, 15.3 |
