@@ -139,7 +139,7 @@ running, and counts from the end of the ramp; a faster ramp takes longer (sectio
 | conv_err | worst code error ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | conv, extracted |
 | mismatch_err | ≤ 2 LSB in 8 fixed-seed mismatch samples | 1 LSB in each | – | – | conv, extracted |
 | power | analog power ≤ 1.2 mW at tt | 0.342 mW | (0.321) | (0.375) | conv, extracted |
-| offset | mid-scale offset, untrimmed (reported) | 0 LSB | 0 LSB | 0 LSB | conv, extracted |
+| offset | mid-scale offset, untrimmed (reported); without mismatch, and at tt over the 8 mismatch samples | 0 LSB; −12 to +8 LSB | 0 LSB | 0 LSB | conv, extracted |
 | skew_move | a 1 % capacitor skew moves no code by > 1 LSB | 0 LSB | 0 LSB | 1 LSB | skew, extracted |
 | settle | residue within 0.25 LSB in ≤ 400 ns, worst of P1–P3 | 170 ns | 212 ns | 160 ns | settle, extracted |
 | ota_gain | OTA DC gain ≥ 66 dB, lowest over ±0.5 V | 79.0 dB | 79.1 dB | 77.4 dB | ota_ac, schematic |
@@ -156,6 +156,14 @@ running, and counts from the end of the ramp; a faster ramp takes longer (sectio
 The codes of the ten words of conv at tt are 512 (mid), 123 (12 %), 389 (38 %), 645 (63 %) and
 900 (88 %) on both channels, against x = 122.38, 388.62, 644.62 and 900.62 (each 0.12 LSB from a code edge), so the
 12 % and 88 % levels read +1 and −1 LSB.
+
+The offset row's 0 LSB is that of conv without mismatch. conv's eight fixed-seed mismatch
+samples at tt, which mismatch_err judges, read mid-scale offsets of 0, +8, −2, −1, −6, −12, −1
+and −9 LSB, the same on both channels, with the worst code error at 1 LSB in each once the
+offset is removed (the CI run of commit 52a1cb5, whose circuits and benches differ from those
+of 5b044ad in two comments). Mismatch moves the untrimmed offset by several LSB, about 3.7 times
+the OTA's input offset (OKERA behavioural model, section 5.4), so a meter that needs mid-scale
+accuracy corrects it.
 
 ### 5.2 The project's own rows
 

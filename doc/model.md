@@ -181,13 +181,14 @@ like the switches').
 
 ### 5.4 Mid-scale offset
 
-With the parameters measured at each corner the model's mid-scale code is 512 (offset
-0 LSB) at tt, ss_cold and ff_hot, as is the transistor run's and conv's offset_lsb. The OTA's
+With the parameters measured at each corner the model's mid-scale code is 512 (offset 0 LSB) at
+tt, ss_cold and ff_hot, as is the transistor run's and conv's offset_lsb, all without mismatch.
+conv's eight mismatch samples at tt read −12 to +8 LSB (OKERA datasheet, section 5.1). The OTA's
 offset is not measured (its run has no mismatch, so Vos = 0). `make model-offset` sets Vos by
-hand and moves the cycle's offset term by what the model's own loop gives: +2, +4 and +7 LSB
-for 0.5, 1 and 2 mV, that is 3.6 to 4.1 Vos in whole codes. The model's loop gives Vos on the
-first sample and 2.67·Vos a cycle (the plan's 2·Vos, plus 2·Cp/C1·Vos from the X equaliser
-emptying Cp between phases), about 3.7·Vos at mid-scale against the plan's 3·Vos.
+hand and moves the cycle's offset term by what the model's own loop gives: +2, +4 and +7 LSB for
+0.5, 1 and 2 mV, that is 3.6 to 4.1 Vos in whole codes. The model's loop gives Vos on the first
+sample and 2.67·Vos a cycle (the plan's 2·Vos, plus 2·Cp/C1·Vos from the X equaliser emptying Cp
+between phases), about 3.7·Vos at mid-scale against the plan's 3·Vos.
 
 ## 6. Planted fault
 
