@@ -139,7 +139,7 @@ running, and counts from the end of the ramp; a faster ramp takes longer (sectio
 | conv_err | worst code error ≤ 2 LSB | 1 LSB | 1 LSB | 1 LSB | conv, extracted |
 | mismatch_err | ≤ 2 LSB in 8 fixed-seed mismatch samples | 1 LSB in each | – | – | conv, extracted |
 | power | analog power ≤ 1.2 mW at tt | 0.342 mW | (0.321) | (0.375) | conv, extracted |
-| offset | mid-scale offset, untrimmed (reported); without mismatch, and at tt over the 8 mismatch samples | 0 LSB; −12 to +8 LSB | 0 LSB | 0 LSB | conv, extracted |
+| offset | mid-scale offset, untrimmed (reported) | 0 LSB without mismatch; −12 to +8 LSB in the 8 mismatch samples | 0 LSB without mismatch | 0 LSB without mismatch | conv, extracted |
 | skew_move | a 1 % capacitor skew moves no code by > 1 LSB | 0 LSB | 0 LSB | 1 LSB | skew, extracted |
 | settle | residue within 0.25 LSB in ≤ 400 ns, worst of P1–P3 | 170 ns | 212 ns | 160 ns | settle, extracted |
 | ota_gain | OTA DC gain ≥ 66 dB, lowest over ±0.5 V | 79.0 dB | 79.1 dB | 77.4 dB | ota_ac, schematic |
@@ -157,13 +157,13 @@ The codes of the ten words of conv at tt are 512 (mid), 123 (12 %), 389 (38 %), 
 900 (88 %) on both channels, against x = 122.38, 388.62, 644.62 and 900.62 (each 0.12 LSB from a code edge), so the
 12 % and 88 % levels read +1 and −1 LSB.
 
-The offset row's 0 LSB is that of conv without mismatch. conv's eight fixed-seed mismatch
-samples at tt, which mismatch_err judges, read mid-scale offsets of 0, +8, −2, −1, −6, −12, −1
-and −9 LSB, the same on both channels, with the worst code error at 1 LSB in each once the
-offset is removed (the CI run of commit 52a1cb5, whose circuits and benches differ from those
-of 5b044ad in two comments). Mismatch moves the untrimmed offset by several LSB, about 3.7 times
-the OTA's input offset (OKERA behavioural model, section 5.4), so a meter that needs mid-scale
-accuracy corrects it.
+conv's eight fixed-seed mismatch samples at tt, which mismatch_err judges, read mid-scale
+offsets of 0, +8, −2, −1, −6, −12, −1 and −9 LSB, the same on both channels, with the worst code
+error at 1 LSB in each once the offset is removed (the CI run of commit 52a1cb5, whose circuits
+and benches differ from those of 5b044ad in two comments). Mismatch thus moves the untrimmed
+offset by several LSB, and a meter that needs mid-scale accuracy corrects it. The OTA's input
+offset alone enters it about 3.7 times (OKERA behavioural model, section 5.4); the share of each
+source in these samples is not measured.
 
 ### 5.2 The project's own rows
 
@@ -350,9 +350,9 @@ of margin.
   mirrors it to the OTA, the CMFB and the comparators.
 - **Start-up.** Once vdda, vddd, the references, vcm and iref are up, hold rst_n low with the
   clock running for 50 µs, the startup row's limit, before the first start. The row's figures
-  (8.0 µs at tt) follow a 10 µs ramp of vdda and vddd with the references already up. The
-  common mode settles over whole CMFB refreshes counted from power-up and a slow ramp holds
-  part of them, so a faster ramp takes longer after its end.
+  follow the 10 µs ramp of section 5.1; the common mode settles over whole CMFB refreshes
+  counted from power-up and a slow ramp holds part of them, so after a faster ramp it takes
+  longer.
 - **Reset.** A reset in the middle of a word discards it. The next start converts normally.
 - **Inputs.** The inputs are sampled on C1 (1.25 pF a side) through the mux during S. The
   benches drive each input through 1 kΩ.
